@@ -42,7 +42,7 @@ xbuf_dn_lsb dn_lsb dn_lsb_in vdd_buffers 0 sg13g2_buf_2
 * The LSB-array drivers take SAMPLE tied low, so their plates stay at VCM
 * (or at a preset reference) while the MSB array tracks.
 xboot vdd 0 in vg sample bootstrap
-xdac top topl bm4 bm3 bm2 bm1 bm0 bs bl4 bl3 bl2 bl1 bl0 vcm cdac
+xdac top topl bm4 bm3 bm2 bm1 bm0 bs bl4 bl3 bl2 bl1 bl0 vcm 0 cdac
 xreset top topl vcm toprst 0 top_reset
 ccomparator top 0 30f $ comparator input
 xm4 vdd 0 bm4 in vg vrefp vcm vrefn sample up_msb dn_msb dac_driver size=16

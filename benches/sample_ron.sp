@@ -70,7 +70,7 @@ xbuf_toprst toprst toprst_in vdd 0 sg13g2_buf_2
 xbuf_dn dn16 dn_in vdd 0 sg13g2_buf_2
 xbuf_up up16 up_in vdd 0 sg13g2_buf_2
 xboot vdd 0 in vg sample bootstrap
-xdac top topl bm4 bm3 bm2 bm1 bm0 bs bl4 bl3 bl2 bl1 bl0 vcm cdac
+xdac top topl bm4 bm3 bm2 bm1 bm0 bs bl4 bl3 bl2 bl1 bl0 vcm 0 cdac
 xreset top topl vcm toprst 0 top_reset
 ccomparator top 0 30f $ comparator input
 xm4 vdd 0 bm4 in vg vrefp vcm vrefn sample up16 dn16 dac_driver size=16

@@ -109,8 +109,8 @@ def capacitors(body, corner):
 def bridge(netlist_text, header_text, cell="cdac"):
     """Capacitances of one side's bridge DAC and its step w in LSB-array codes."""
     ports, body = subcircuit(netlist_text, cell)
-    if len(ports) != 14:
-        raise ValueError(f"{cell} has {len(ports)} ports, not 14")
+    if len(ports) != 15:
+        raise ValueError(f"{cell} has {len(ports)} ports, not 15")
     top, topl = ports[0], ports[1]
     msb_bottoms, lsb_bottoms = ports[2:7], ports[8:13]
     caps = capacitors(body, corner_capacitance(header_text))

@@ -1,4 +1,4 @@
-.subckt cdac TOP TOPL BM4 BM3 BM2 BM1 BM0 BS BL4 BL3 BL2 BL1 BL0 BT
+.subckt cdac TOP TOPL BM4 BM3 BM2 BM1 BM0 BS BL4 BL3 BL2 BL1 BL0 BT VSS
 
 * MSB ARRAY
 * Every unit is its own 4 x 4 um instance, so each draws its own mismatch.
@@ -74,22 +74,4 @@ XTERM TOPL BT cap_cmim w=4u l=4u
 * weighs less than ideal whatever sits on TOPL. Alpha corrects the excess.
 XCA TOP TOPL cap_cmim w=4.47u l=4.47u
 
-* ESTIMATED WIRE LOADS
-* TOP runs on top metal over the array and to the comparator. TOPL is short
-* and kept away from the bottom-plate lines.
-XCTOP TOP 0 cparasitic c=20f
-XCTOPL TOPL 0 cparasitic c=3f
-* Bottom-plate lines: 2 fF of line plus 0.5 fF a plate
-XCBM4 BM4 0 cparasitic c=10f
-XCBM3 BM3 0 cparasitic c=6f
-XCBM2 BM2 0 cparasitic c=4f
-XCBM1 BM1 0 cparasitic c=3f
-XCBM0 BM0 0 cparasitic c=2.5f
-XCBS BS 0 cparasitic c=2.5f
-XCBL4 BL4 0 cparasitic c=10f
-XCBL3 BL3 0 cparasitic c=6f
-XCBL2 BL2 0 cparasitic c=4f
-XCBL1 BL1 0 cparasitic c=3f
-XCBL0 BL0 0 cparasitic c=2.5f
-XCBT BT 0 cparasitic c=2.5f
 .ends cdac

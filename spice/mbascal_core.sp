@@ -77,7 +77,7 @@ xw_dn_l0 DN_L_0 VSS cparasitic c=8f
 xbootp VDD VSS INP VGP SAMPLE bootstrap
 xrstp TOPP TOPLP VCM TOPRST VSS top_reset
 xdacp TOPP TOPLP BMP4 BMP3 BMP2 BMP1 BMP0 BSP
-+ BLP4 BLP3 BLP2 BLP1 BLP0 VCM cdac
++ BLP4 BLP3 BLP2 BLP1 BLP0 VCM VSS cdac
 xdmp4 VDD VSS BMP4 INP VGP VREFP VCM VREFN SAMPLE UP_M_4 DN_M_4 dac_driver size=16
 xdmp3 VDD VSS BMP3 INP VGP VREFP VCM VREFN SAMPLE UP_M_3 DN_M_3 dac_driver size=8
 xdmp2 VDD VSS BMP2 INP VGP VREFP VCM VREFN SAMPLE UP_M_2 DN_M_2 dac_driver size=4
@@ -94,7 +94,7 @@ xdlp0 VDD VSS BLP0 VCM VSS VREFP VCM VREFN VSS UP_L_0 DN_L_0 dac_driver size=1
 xbootn VDD VSS INN VGN SAMPLE bootstrap
 xrstn TOPN TOPLN VCM TOPRST VSS top_reset
 xdacn TOPN TOPLN BMN4 BMN3 BMN2 BMN1 BMN0 BSN
-+ BLN4 BLN3 BLN2 BLN1 BLN0 VCM cdac
++ BLN4 BLN3 BLN2 BLN1 BLN0 VCM VSS cdac
 xdmn4 VDD VSS BMN4 INN VGN VREFP VCM VREFN SAMPLE DN_M_4 UP_M_4 dac_driver size=16
 xdmn3 VDD VSS BMN3 INN VGN VREFP VCM VREFN SAMPLE DN_M_3 UP_M_3 dac_driver size=8
 xdmn2 VDD VSS BMN2 INN VGN VREFP VCM VREFN SAMPLE DN_M_2 UP_M_2 dac_driver size=4

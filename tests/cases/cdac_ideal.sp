@@ -1,5 +1,5 @@
 * bridge array with 4 x 4 um units, Ca of 4.46 x 4.46 um, no parasitics
-.subckt cdac TOP TOPL BM4 BM3 BM2 BM1 BM0 BS BL4 BL3 BL2 BL1 BL0 BT
+.subckt cdac TOP TOPL BM4 BM3 BM2 BM1 BM0 BS BL4 BL3 BL2 BL1 BL0 BT VSS
 XCA TOPL TOP cap_cmim w=4.46u l=4.46u
 XM4A TOP BM4 cap_cmim w=4u l=4u
 XM4B TOP BM4 cap_cmim w=4u l=4u
