@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before design work by readers who had only the
 specification and the plan, and a second reading of both later added
-cases S1 to S3. Each case below was worked through the plan's own
+cases S1 to S3. After the first circuit, the offset preset, the drawn
+array and the run-time budget were reviewed the same way, which added
+R11 to R15. Each case below was worked through the plan's own
 equations. The table keeps the failing case, its severity, the fix taken
 into the design and the test or run that covers it. A test that is not
 built yet is marked as planned.
@@ -41,9 +43,11 @@ built yet is marked as planned.
      - serious
      - Ca is sized on the extracted array so that the fraction of w lies
        between 0.7 and 0.95.
-     - Planned: recorded make target of the model's DNL over Cp from 0 to
-       2 Cu with a forced calibration error of ±0.3 code, and a DNL unit
-       test with one 1.73 LSB code.
+     - The unit tests of ``mbascal/linearity.py`` hold the 1.73 LSB
+       transition code. Bench ``weights`` places w on the extracted
+       array (rows w_fraction and dnl). Planned: recorded make target of
+       the model's DNL over Cp from 0 to 2 Cu with a forced calibration
+       error of ±0.3 code.
    * - R4
      - An offset left in every word: 8 mV is 5 LSB at every input.
      - serious
@@ -144,3 +148,59 @@ built yet is marked as planned.
        figure is the worst of the three.
      - Bench ``startup`` at every corner (rows startup, startup_held,
        startup_slow).
+   * - R11
+     - With CAL_EN low nothing cancels the offset. A part restarted with
+       a stored alpha and 8 mV of comparator offset reads 5.6 LSB high,
+       and codes 0 to 5 never appear.
+     - serious
+     - Ports OFFSET_OUT[5:0] and OFFSET_IN[5:0]. With CAL_EN low the
+       sequencer takes ALPHA_IN and OFFSET_IN and presets the LSB array
+       exactly as after a calibration.
+     - Planned with the calibration engine: logic bench that calibrates,
+       restarts with CAL_EN low from the outputs and compares the words
+       at ±8 mV; the kit-cell netlist bench runs the same restart.
+   * - R12
+     - The array's DNL after an exact calibration passes a misplaced w
+       (w = 27.49 reads +0.16/-0.43, but 0.15 code of calibration error
+       gives +0.73), and Ca at the textbook 32/31 Cu gives w = 32.19,
+       which no row catches.
+     - serious
+     - The array's DNL is the worst over calibrated w on the 1/8-code
+       grid within ±0.3 code of the measured w. Own rows on the array
+       hold the fraction of w within 0.7 to 0.95 and w at most 31.95.
+       The model's own row ``lsb_weight`` holds alpha at 1.0 or more.
+     - Bench ``weights`` of ``signoff/cdac.toml`` at every corner (rows
+       dnl, w_fraction, w_limit), on ``mbascal/linearity.py`` whose unit
+       tests hold the 0.73 LSB case. Planned: the textbook-Ca fault
+       aimed at ``lsb_weight``.
+   * - R13
+     - Run time with calibration. Ten more frames take ``whole`` to 25
+       to 27 minutes a corner, and a calibration engine of about 2300
+       transistors takes ``whole_tt`` past its 30 minutes.
+     - serious
+     - ``whole`` starts from zero state with the bias off and is the
+       transistor case of R6. The analog device count comes down by a
+       third, to about 850, by sharing the drivers' repeated logic. The
+       engine reuses the correction's accumulator and adds at most 1500
+       transistors.
+     - Device count, CPU time, timepoints and iterations of ``whole``
+       before and after the driver change in the design note "Shared
+       driver logic"; the clean-clone CI time at each landing.
+   * - R14
+     - The remainder after the preset is up to one code, not half,
+       because o falls on a half-code grid in noiseless runs, and a tie
+       can round either way in the RTL and the model.
+     - minor
+     - The remainder is budgeted at one code. The tie rule (toward zero)
+       is defined once. The model's agreement pass runs without noise.
+     - ``preset_code`` in ``mbascal/linearity.py`` and its unit test of
+       ties. Planned: logic bench tie case; ``whole`` agree_lsb.
+   * - R15
+     - The preset's sign was stated two ways. Holding the array at
+       +round(o) doubles the offset (10.7 LSB at 8 mV).
+     - minor
+     - The LSB array is held at the state of code -round(o), each bit
+       at the reference opposite to the one that the search sets for
+       +round(o).
+     - Planned: logic bench at +8 mV and -8 mV, midscale within 0.5 LSB
+       and both end codes reached.
