@@ -12,18 +12,23 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # LAYERS
-METAL1, METAL3, METAL4, METAL5, TOPMETAL1 = (8, 0), (30, 0), (50, 0), (67, 0), (126, 0)
-VIA3, VIA4, TOPVIA1 = (49, 0), (66, 0), (125, 0)
+METAL1, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2 = (8, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
+VIA3, VIA4, TOPVIA1, TOPVIA2 = (49, 0), (66, 0), (125, 0), (133, 0)
 TEXT = {METAL3: (30, 25), METAL5: (67, 25), TOPMETAL1: (126, 25)}
 
 # UNITS AND PITCH (um)
 UNIT = 4.0            # MIM side of every array unit
-CA = 4.47             # MIM side of Ca, as in the schematic
+CA = 4.48             # MIM side of Ca, as in the schematic
 PITCH = 6.0           # leaves 1.78 um of TopMetal1 between top-plate straps
 PLATE = 0.6           # Metal5 bottom plate beyond the MIM
 GAP = 0.8             # Metal5 between bottom plates
 INSET = 0.11          # cmim top plate inside a 4 um MIM
+STRAP_END = 1.0       # top-plate strap past an end unit's MIM, half a gap
+RING_SPACE = 2.55     # MIM to MIM between array and side dummies, for the strap ends
 TM1_MIN = 1.64
+TM2_MIN = 2.0
+TV1_SIDE, TV1_SPACE = 0.42, 0.42
+TV2_SIDE = 0.9
 GRID = 0.005
 
 # BOTTOM-PLATE LINES
@@ -80,6 +85,16 @@ class Drawing:
     def mim(self, side, x, y):
         self.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
 
+    def top_plate_inset(self, side):
+        """How far the cmim PCell keeps its TopMetal1 plate inside the MIM."""
+        self.mim(side, 0, 0)
+        cell = self.cells[("cmim", tuple(sorted({"w": f"{side:g}u", "l": f"{side:g}u"}.items())))]
+        self.top.clear_insts()
+        return cell.dbbox_per_layer(self.layer(TOPMETAL1)).left
+
+    def topvia1(self, x, y):
+        self.box(TOPVIA1, x - TV1_SIDE / 2, y - TV1_SIDE / 2, x + TV1_SIDE / 2, y + TV1_SIDE / 2)
+
     def tie(self, x, y):
         """ptap under (x, y), stacked up to the Metal5 ring."""
         self.pcell("ptap1", {"w": "2u", "l": "2u"}, x - 1.0, y - 1.0)
@@ -90,14 +105,19 @@ def draw(ca=CA):
     art = Drawing()
 
     # COLUMN POSITIONS
-    # MSB array, centre column with Ca, LSB array; x and y are MIM lower-left corners
+    # MSB array, centre column with Ca, LSB array; x and y are MIM lower-left
+    # corners. Ca's Metal5 reaches a TopVia1 tab on the LSB side, so the centre
+    # column is wider on that side.
+    ca_inset = art.top_plate_inset(ca)
     msb_x = [k * PITCH for k in range(COLUMNS)]
     ca_x = msb_x[-1] + UNIT + 2 * PLATE + GAP
-    lsb_x0 = ca_x + ca + 2 * PLATE + GAP
+    tab_left = ca_x + ca - ca_inset + TM1_MIN
+    tab_right = tab_left + 2 * TV1_SIDE + TV1_SPACE + 2 * 0.1 + 0.32
+    lsb_x0 = tab_right + GAP + PLATE
     lsb_x = [lsb_x0 + k * PITCH for k in range(COLUMNS)]
     row_y = [(ROWS - 1 - r) * PITCH for r in range(ROWS)]
     ca_y = (ROWS - 1) * PITCH / 2 + UNIT / 2 - ca / 2
-    ring_left, ring_right = msb_x[0] - PITCH, lsb_x[-1] + PITCH
+    ring_left, ring_right = msb_x[0] - UNIT - RING_SPACE, lsb_x[-1] + UNIT + RING_SPACE
     ring_bottom, ring_top = -PITCH, ROWS * PITCH
 
     # ARRAY UNITS
@@ -116,27 +136,24 @@ def draw(ca=CA):
     for y in row_y:
         art.mim(UNIT, ring_left, y)
         art.mim(UNIT, ring_right, y)
-    for y1, y2 in [(ring_bottom, ring_bottom), (ring_top, ring_top)]:
-        art.box(METAL5, ring_left - PLATE, y1 - PLATE, ring_right + UNIT + PLATE, y2 + UNIT + PLATE)
-        art.box(TOPMETAL1, ring_left + INSET, y1 + INSET, ring_right + UNIT - INSET, y2 + UNIT - INSET)
+    for y in (ring_bottom, ring_top):
+        art.box(METAL5, ring_left - PLATE, y - PLATE, ring_right + UNIT + PLATE, y + UNIT + PLATE)
+        art.box(TOPMETAL1, ring_left + INSET, y + INSET, ring_right + UNIT - INSET, y + UNIT - INSET)
     for x in (ring_left, ring_right):
         art.box(METAL5, x - PLATE, ring_bottom - PLATE, x + UNIT + PLATE, ring_top + UNIT + PLATE)
         art.box(TOPMETAL1, x + INSET, ring_bottom + INSET, x + UNIT - INSET, ring_top + UNIT - INSET)
 
     # Top plates of the ring down to its Metal5, in the gaps between dummies
-    half = 0.21
     for left, right in zip(dummy_x, dummy_x[1:]):
         for y in (ring_bottom, ring_top):
-            x = (left + UNIT + right) / 2
-            art.box(TOPVIA1, x - half, y + UNIT / 2 - half, x + half, y + UNIT / 2 + half)
+            art.topvia1((left + UNIT + right) / 2, y + UNIT / 2)
     ring_rows = [ring_bottom] + row_y[::-1] + [ring_top]
     for x in (ring_left, ring_right):
         for low, high in zip(ring_rows, ring_rows[1:]):
-            y = (low + UNIT + high) / 2
-            art.box(TOPVIA1, x + UNIT / 2 - half, y - half, x + UNIT / 2 + half, y + half)
+            art.topvia1(x + UNIT / 2, (low + UNIT + high) / 2)
 
     # SUBSTRATE TIES
-    # Under the side and top dummies and the bottom corners; the array's lines
+    # Under the side and top dummies and three bottom ones; the array's lines
     # run under the other bottom dummies.
     for y in row_y + [ring_top]:
         art.tie(ring_left + UNIT / 2, y + UNIT / 2)
@@ -148,33 +165,33 @@ def draw(ca=CA):
     art.label(METAL5, "VSS", ring_left + UNIT / 2, ring_bottom + UNIT / 2)
 
     # TOP PLATES
-    # Column straps joined along the far row of each array, and one strap down
-    # the centre column to Ca from each side.
-    bar_low, bar_high = row_y[0] + INSET, row_y[0] + UNIT - INSET
-    foot_low, foot_high = row_y[-1] + INSET, row_y[-1] + UNIT - INSET
-    strap_low, strap_high = row_y[-1] + INSET, row_y[0] + UNIT - INSET
-    for x in msb_x + lsb_x:
-        art.box(TOPMETAL1, x + INSET, strap_low, x + UNIT - INSET, strap_high)
-    top_strap = (ca_x + 0.2, ca_x + 0.2 + TM1_MIN)
-    art.box(TOPMETAL1, msb_x[0] + INSET, bar_low, top_strap[1], bar_high)
-    art.box(TOPMETAL1, top_strap[0], bar_low, top_strap[1], ca_y + ca / 2)
+    # One TopMetal1 strap a row, over the column gaps and never over a row gap,
+    # where the bottom-plate lines pass. Each strap reaches as far past its end
+    # units as past the inner ones, so every unit sees the same top-plate
+    # metal. A TopMetal2 bar over the middle column gap joins the straps.
+    for xs in (msb_x, lsb_x):
+        for y in row_y:
+            art.box(TOPMETAL1, xs[0] - STRAP_END, y + INSET, xs[-1] + UNIT + STRAP_END, y + UNIT - INSET)
+        bar = (xs[COLUMNS // 2 - 1] + UNIT + xs[COLUMNS // 2]) / 2
+        art.box(TOPMETAL2, bar - TM2_MIN / 2, row_y[-1] + INSET, bar + TM2_MIN / 2, row_y[0] + UNIT - INSET)
+        for y in row_y:
+            art.box(TOPVIA2, bar - TV2_SIDE / 2, y + UNIT / 2 - TV2_SIDE / 2, bar + TV2_SIDE / 2, y + UNIT / 2 + TV2_SIDE / 2)
     art.label(TOPMETAL1, "TOP", msb_x[0] + UNIT / 2, row_y[0] + UNIT / 2)
-
-    # Ca's bottom plate reaches TOPL through a Metal5 tab below it, clear of
-    # Ca's MIM and of its top plate.
-    pad_high = ca_y - TM1_MIN
-    pad_low = pad_high - TM1_MIN
-    art.box(METAL5, ca_x - PLATE, pad_low - 0.1, ca_x + ca + PLATE, ca_y - PLATE)
-    art.box(TOPMETAL1, ca_x + 0.2, pad_low, ca_x + ca - 0.2, pad_high)
-    via_y = (pad_low + pad_high) / 2
-    x = ca_x + 0.2 + 0.42
-    while x + 0.42 + 0.42 <= ca_x + ca - 0.2:
-        art.box(TOPVIA1, x, via_y - half, x + 0.42, via_y + half)
-        x += 0.84
-    topl_strap = (ca_x + ca - 0.2 - TM1_MIN, ca_x + ca - 0.2)
-    art.box(TOPMETAL1, topl_strap[0], foot_low, topl_strap[1], pad_high)
-    art.box(TOPMETAL1, topl_strap[0], foot_low, lsb_x[-1] + UNIT - INSET, foot_high)
     art.label(TOPMETAL1, "TOPL", lsb_x[-1] + UNIT / 2, row_y[-1] + UNIT / 2)
+
+    # CA
+    # The two middle MSB straps run on into Ca's top plate. Ca's bottom plate
+    # reaches the two middle LSB straps through a Metal5 tab and TopVia1s
+    # beside it, clear of Ca's MIM and top plate.
+    middle = [row_y[ROWS // 2 - 1], row_y[ROWS // 2]]
+    for y in middle:
+        art.box(TOPMETAL1, msb_x[-1] + UNIT, y + INSET, ca_x + ca / 2, y + UNIT - INSET)
+        art.box(TOPMETAL1, tab_left, y + INSET, lsb_x0, y + UNIT - INSET)
+        for row in range(3):
+            via_y = y + UNIT / 2 + (row - 1) * (TV1_SIDE + 0.84)
+            for column in range(2):
+                art.topvia1(tab_left + 0.42 + TV1_SIDE / 2 + column * (TV1_SIDE + TV1_SPACE), via_y)
+    art.box(METAL5, ca_x + ca + PLATE - 0.1, min(middle) + INSET - 0.5, tab_right, max(middle) + UNIT - INSET + 0.5)
 
     # BOTTOM-PLATE LINES
     # One Metal4 line a bit under each column that holds it, tapped through

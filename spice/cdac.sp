@@ -72,6 +72,6 @@ XTERM TOPL BT cap_cmim w=4u l=4u
 * ATTENUATION CAPACITOR
 * Drawn 1.246 units, about 20% above the ideal 32/31, so the LSB array never
 * weighs less than ideal whatever sits on TOPL. Alpha corrects the excess.
-XCA TOP TOPL cap_cmim w=4.47u l=4.47u
+XCA TOP TOPL cap_cmim w=4.48u l=4.48u
 
 .ends cdac
