@@ -1,15 +1,16 @@
 STDCELL   = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell
 RTL_BUILD = build/rtl
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build check test rtl cosim rtl_tb netlist_tb logic_reset
+.PHONY: all build check test rtl cosim rtl_tb netlist_tb logic_reset layout layout_picture
 
 # CONVERT EIGHT DC INPUTS AT TT
 all: build
 	signoff sim signoff/mbascal.toml whole --corner tt
 
-build: rtl cosim
+build: rtl cosim layout
 
 # UNIT TESTS AND SIGN-OFF
 check: build test
@@ -29,6 +30,18 @@ $(RTL_BUILD)/sar_sequencer.json: rtl/sar_sequencer.sv rtl/synth.tcl
 
 $(RTL_BUILD)/sar_sequencer.spice: $(RTL_BUILD)/sar_sequencer.json rtl/write_spice.py
 	$(PYTHON) rtl/write_spice.py $< $(STDCELL)/spice/sg13g2_stdcell.spice $@
+
+# DRAWN ARRAY
+layout: build/layout/cdac.gds
+
+# A PCell that fails prints ERROR and leaves its cell empty while KLayout goes on.
+build/layout/cdac.gds: layout/cdac.py
+	mkdir -p build/layout
+	$(PYTHON_EXE) layout/cdac.py --gds $@ > build/layout/cdac.log 2>&1 || { cat build/layout/cdac.log; rm -f $@; exit 1; }
+	@! grep -q "ERROR" build/layout/cdac.log || { cat build/layout/cdac.log; rm -f $@; exit 1; }
+
+layout_picture: layout/cdac.py
+	$(PYTHON_EXE) layout/cdac.py --gds build/layout/cdac.gds --png doc/cdac_layout.png
 
 # SEQUENCER FOR D_COSIM
 cosim: $(RTL_BUILD)/sar_sequencer_cosim.vvp

@@ -242,7 +242,7 @@ def picture(gds, path):
     view.load_layer_props(str(KIT / "tech/sg13g2.lyp"))
     view.max_hier()
     view.zoom_fit()
-    view.save_image_with_options(str(path), 900, 820, 0, 0, 0, db.DBox(), False)
+    view.save_image_with_options(str(path), 760, 720, 0, 0, 0, db.DBox(), False)
 
 
 def main(argv=None):

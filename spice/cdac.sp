@@ -70,8 +70,9 @@ XLSB1 TOPL BL0 cap_cmim w=4u l=4u
 XTERM TOPL BT cap_cmim w=4u l=4u
 
 * ATTENUATION CAPACITOR
-* Drawn 1.246 units, about 20% above the ideal 32/31, so the LSB array never
-* weighs less than ideal whatever sits on TOPL. Alpha corrects the excess.
+* About 20% above the ideal 32/31 units, so the LSB array never weighs less
+* than ideal whatever sits on TOPL. Alpha corrects the excess. The side is set
+* on the extracted array, wiring included, to put w near 26.8 LSB-array codes.
 XCA TOP TOPL cap_cmim w=4.48u l=4.48u
 
 .ends cdac
