@@ -2,6 +2,8 @@
 
 import re
 
+from mbascal import linearity
+
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
             "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
@@ -94,20 +96,26 @@ def capacitors(body, corner):
             params = dict(word.split("=", 1) for word in words[model + 1:] if "=" in word)
             if "m" in params and number(params["m"]) != 1:
                 raise ValueError(f"cap_cmim with m: {line}")
+            if "w" not in params or "l" not in params:
+                raise ValueError(f"cap_cmim without w and l: {line}")
             width, length = number(params["w"]), number(params["l"])
             farads = mim_area * width * length + MIM_EDGE_F_PER_M * 2 * (width + length)
             result.append((words[1], words[2], farads))
         elif words[0].startswith("c"):
-            if len(words) < 4:
-                raise ValueError(f"capacitor line too short: {line}")
+            if len(words) != 4:
+                raise ValueError(f"capacitor not as name node node farads: {line}")
             result.append((words[1], words[2], number(words[3])))
-        elif words[0].startswith("x"):
-            raise ValueError(f"cdac holds an instance that is not a capacitor: {line}")
+        else:
+            raise ValueError(f"cdac holds an element that is not a capacitor: {line}")
     return result
 
 
 def bridge(netlist_text, header_text, cell="cdac"):
-    """Capacitances of one side's bridge DAC and its step w in LSB-array codes."""
+    """Capacitances of one side's bridge DAC, each line's weight at TOP and the step w in LSB-array codes.
+
+    Every capacitor counts, wiring included: a line's weight solves the charge
+    balance of TOP and TOPL with every other line held, so a coupling from an
+    MSB line to TOPL or from an LSB line to TOP lands where it acts."""
     ports, body = subcircuit(netlist_text, cell)
     if len(ports) != 15:
         raise ValueError(f"{cell} has {len(ports)} ports, not 15")
@@ -118,13 +126,24 @@ def bridge(netlist_text, header_text, cell="cdac"):
     def between(a, b):
         return sum(f for n1, n2, f in caps if {n1, n2} == {a, b})
 
+    def on(node):
+        return sum(f for n1, n2, f in caps if node in (n1, n2) and n1 != n2)
+
     attenuation = between(top, topl)
-    on_topl = sum(f for n1, n2, f in caps if topl in (n1, n2) and {n1, n2} != {top, topl})
     msb = [between(top, node) for node in msb_bottoms]
     lsb = [between(topl, node) for node in lsb_bottoms]
     if attenuation <= 0 or min(msb + lsb) <= 0:
         raise ValueError(f"{cell}: an array capacitor or Ca is missing")
-    lsb_code = sum(lsb) / 31
-    step = msb[4] / lsb_code * (on_topl + attenuation) / attenuation
-    return {"ca": attenuation, "topl": on_topl, "msb": msb, "lsb": lsb,
-            "unit": lsb_code, "w": step, "alpha": 32 / step}
+
+    # TOP and TOPL charge balance
+    total_top, total_topl = on(top), on(topl)
+    determinant = total_top * total_topl - attenuation ** 2
+
+    def weight(line):
+        return (between(top, line) * total_topl + between(topl, line) * attenuation) / determinant
+
+    weights = {line: weight(line) for line in ports[2:14]}
+    step = linearity.step_w([weights[line] for line in msb_bottoms], [weights[line] for line in lsb_bottoms])
+    return {"ca": attenuation, "topl": total_topl - attenuation, "top": total_top - attenuation,
+            "msb": msb, "lsb": lsb, "unit": sum(lsb) / 31, "weights": weights,
+            "w": step, "alpha": 32 / step}
