@@ -42,8 +42,9 @@ vbt bt vcm dc 0 ac 0
 * Each weight is the small-signal ratio dv(top)/dv(line) at 1 MHz, an exact
 * capacitive ratio without the tolerances that a transient step would need.
 * At 1 MHz the open resets and the hold resistors carry under 1e-3 of the
-* array's current, and the preamp, whose pole lies near 60 MHz, has settled,
-* so its Miller charge counts as the comparator sees it after a DAC move.
+* array's current, and the comparator's input admittance is within 1e-4 of
+* its low-frequency value, so its Miller charge counts as the comparator sees
+* it after a DAC move.
 .control
 set numdgt=12
 foreach line bm4 bm3 bm2 bm1 bm0 bs bl4 bl3 bl2 bl1 bl0 bt
