@@ -52,8 +52,11 @@ BL4 to TOP               0.012 fF    strap ends near the innermost LSB column
 The wiring to the own top-plate net is about 0.61 fF a unit for the 16 and 8
 unit bits and 0.70 fF for the single units (MSB1, sampling unit, LSB1 and
 termination), so the single units weigh about 0.37% more than an MSB16 unit.
-The cause is not isolated: reversing the order of the lines under a column
-did not change it, and moving from column straps to row straps did not remove it.
+The cause is not isolated. Three trial drawings, each extracted once, did
+not remove it: straps down the columns instead of along the rows, the order
+of the lines under a column reversed, and a grounded Metal5 strip in every
+row gap (single units 0.69 fF, MSB16 units 0.60 fF). Running every line up
+to the top row raised the single units to 0.77 and 0.82 fF.
 In the array's weights this is under 0.1 output LSB at any MSB transition.
 
 Weights, w and alpha
