@@ -12,7 +12,7 @@ import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 
 # LAYERS
-METAL1, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2 = (8, 0), (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
+METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2 = (30, 0), (50, 0), (67, 0), (126, 0), (134, 0)
 VIA3, VIA4, TOPVIA1, TOPVIA2 = (49, 0), (66, 0), (125, 0), (133, 0)
 TEXT = {METAL3: (30, 25), METAL5: (67, 25), TOPMETAL1: (126, 25)}
 
@@ -22,7 +22,6 @@ CA = 4.48             # MIM side of Ca, as in the schematic
 PITCH = 6.0           # leaves 1.78 um of TopMetal1 between top-plate straps
 PLATE = 0.6           # Metal5 bottom plate beyond the MIM
 GAP = 0.8             # Metal5 between bottom plates
-INSET = 0.11          # cmim top plate inside a 4 um MIM
 STRAP_END = 1.0       # top-plate strap past an end unit's MIM, half a gap
 RING_SPACE = 2.55     # MIM to MIM between array and side dummies, for the strap ends
 TM1_MIN = 1.64
@@ -73,23 +72,24 @@ class Drawing:
     def label(self, spec, name, x, y):
         self.top.shapes(self.layer(TEXT[spec])).insert(db.DText(name, x, y))
 
-    def pcell(self, name, params, x, y):
+    def variant(self, name, params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.cells:
             cell = self.layout.create_cell(name, "SG13_dev", params)
             if cell is None or cell.bbox().empty():
                 raise RuntimeError(f"PCell {name} {params} drew nothing")
             self.cells[key] = cell
-        self.top.insert(db.DCellInstArray(self.cells[key].cell_index(), db.DTrans(x, y)))
+        return self.cells[key]
+
+    def pcell(self, name, params, x, y):
+        self.top.insert(db.DCellInstArray(self.variant(name, params).cell_index(), db.DTrans(x, y)))
 
     def mim(self, side, x, y):
         self.pcell("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"}, x, y)
 
     def top_plate_inset(self, side):
         """How far the cmim PCell keeps its TopMetal1 plate inside the MIM."""
-        self.mim(side, 0, 0)
-        cell = self.cells[("cmim", tuple(sorted({"w": f"{side:g}u", "l": f"{side:g}u"}.items())))]
-        self.top.clear_insts()
+        cell = self.variant("cmim", {"w": f"{side:g}u", "l": f"{side:g}u"})
         return cell.dbbox_per_layer(self.layer(TOPMETAL1)).left
 
     def topvia1(self, x, y):
@@ -108,7 +108,7 @@ def draw(ca=CA):
     # MSB array, centre column with Ca, LSB array; x and y are MIM lower-left
     # corners. Ca's Metal5 reaches a TopVia1 tab on the LSB side, so the centre
     # column is wider on that side.
-    ca_inset = art.top_plate_inset(ca)
+    inset, ca_inset = art.top_plate_inset(UNIT), art.top_plate_inset(ca)
     msb_x = [k * PITCH for k in range(COLUMNS)]
     ca_x = msb_x[-1] + UNIT + 2 * PLATE + GAP
     tab_left = ca_x + ca - ca_inset + TM1_MIN
@@ -138,10 +138,10 @@ def draw(ca=CA):
         art.mim(UNIT, ring_right, y)
     for y in (ring_bottom, ring_top):
         art.box(METAL5, ring_left - PLATE, y - PLATE, ring_right + UNIT + PLATE, y + UNIT + PLATE)
-        art.box(TOPMETAL1, ring_left + INSET, y + INSET, ring_right + UNIT - INSET, y + UNIT - INSET)
+        art.box(TOPMETAL1, ring_left + inset, y + inset, ring_right + UNIT - inset, y + UNIT - inset)
     for x in (ring_left, ring_right):
         art.box(METAL5, x - PLATE, ring_bottom - PLATE, x + UNIT + PLATE, ring_top + UNIT + PLATE)
-        art.box(TOPMETAL1, x + INSET, ring_bottom + INSET, x + UNIT - INSET, ring_top + UNIT - INSET)
+        art.box(TOPMETAL1, x + inset, ring_bottom + inset, x + UNIT - inset, ring_top + UNIT - inset)
 
     # Top plates of the ring down to its Metal5, in the gaps between dummies
     for left, right in zip(dummy_x, dummy_x[1:]):
@@ -171,9 +171,9 @@ def draw(ca=CA):
     # metal. A TopMetal2 bar over the middle column gap joins the straps.
     for xs in (msb_x, lsb_x):
         for y in row_y:
-            art.box(TOPMETAL1, xs[0] - STRAP_END, y + INSET, xs[-1] + UNIT + STRAP_END, y + UNIT - INSET)
+            art.box(TOPMETAL1, xs[0] - STRAP_END, y + inset, xs[-1] + UNIT + STRAP_END, y + UNIT - inset)
         bar = (xs[COLUMNS // 2 - 1] + UNIT + xs[COLUMNS // 2]) / 2
-        art.box(TOPMETAL2, bar - TM2_MIN / 2, row_y[-1] + INSET, bar + TM2_MIN / 2, row_y[0] + UNIT - INSET)
+        art.box(TOPMETAL2, bar - TM2_MIN / 2, row_y[-1] + inset, bar + TM2_MIN / 2, row_y[0] + UNIT - inset)
         for y in row_y:
             art.box(TOPVIA2, bar - TV2_SIDE / 2, y + UNIT / 2 - TV2_SIDE / 2, bar + TV2_SIDE / 2, y + UNIT / 2 + TV2_SIDE / 2)
     art.label(TOPMETAL1, "TOP", msb_x[0] + UNIT / 2, row_y[0] + UNIT / 2)
@@ -185,13 +185,13 @@ def draw(ca=CA):
     # beside it, clear of Ca's MIM and top plate.
     middle = [row_y[ROWS // 2 - 1], row_y[ROWS // 2]]
     for y in middle:
-        art.box(TOPMETAL1, msb_x[-1] + UNIT, y + INSET, ca_x + ca / 2, y + UNIT - INSET)
-        art.box(TOPMETAL1, tab_left, y + INSET, lsb_x0, y + UNIT - INSET)
+        art.box(TOPMETAL1, msb_x[-1] + UNIT, y + inset, ca_x + ca / 2, y + UNIT - inset)
+        art.box(TOPMETAL1, tab_left, y + inset, lsb_x0, y + UNIT - inset)
         for row in range(3):
             via_y = y + UNIT / 2 + (row - 1) * (TV1_SIDE + 0.84)
             for column in range(2):
                 art.topvia1(tab_left + 0.42 + TV1_SIDE / 2 + column * (TV1_SIDE + TV1_SPACE), via_y)
-    art.box(METAL5, ca_x + ca + PLATE - 0.1, min(middle) + INSET - 0.5, tab_right, max(middle) + UNIT - INSET + 0.5)
+    art.box(METAL5, ca_x + ca + PLATE - 0.1, min(middle) + inset - 0.5, tab_right, max(middle) + UNIT - inset + 0.5)
 
     # BOTTOM-PLATE LINES
     # One Metal4 line a bit under each column that holds it, tapped through
@@ -223,7 +223,7 @@ def draw(ca=CA):
     return art
 
 
-def unit_counts():
+def check_map():
     counts = {bit: sum(row.count(bit) for row in MAP) for bit in BITS}
     if counts != dict(zip(BITS, [16, 8, 4, 2, 1, 1])):
         raise RuntimeError(f"unit map holds {counts}")
@@ -251,7 +251,7 @@ def main(argv=None):
     parser.add_argument("--png", help="also write a picture of the cell")
     args = parser.parse_args(argv)
 
-    unit_counts()
+    check_map()
     art = draw()
     Path(args.gds).parent.mkdir(parents=True, exist_ok=True)
     art.layout.write(args.gds)
