@@ -3,7 +3,7 @@ RTL_BUILD = build/rtl
 PYTHON   ?= python3
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build check test rtl cosim rtl_tb netlist_tb logic_reset
+.PHONY: all build check test rtl cosim rtl_tb netlist_tb logic_reset crossings crossings_record
 
 # CONVERT EIGHT DC INPUTS AT TT
 all: build
@@ -56,3 +56,27 @@ netlist_tb: benches/sar_sequencer_tb.sv $(RTL_BUILD)/sar_sequencer.json
 
 logic_reset:
 	$(PYTHON) benches/logic_reset.py
+
+# BLOCK BENCHES AT THE CROSSINGS
+# Outside CI. Each crossing gets its own run folder, so signoff judges the rows
+# at that crossing alone; a failed crossing still leaves its log for the record.
+CROSSINGS        = slow_cold fast_hot_low slow_bcs fast_wcs
+CROSSING_BENCHES = startup comparator_noise comparator_offset sample_ron dac_settle
+CROSSING_RUNS    = build/crossings
+CROSSING_JOBS    = 2
+
+crossings:
+	mkdir -p $(CROSSING_RUNS)/logs
+	git rev-parse HEAD > $(CROSSING_RUNS)/logs/tree
+	git status --porcelain --untracked-files=no >> $(CROSSING_RUNS)/logs/tree
+	@for corner in $(CROSSINGS); do \
+	  echo "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 30 -j $(CROSSING_JOBS)"; \
+	  start=$$(date -u +%s); \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 30 -j $(CROSSING_JOBS) \
+	    --out $(CROSSING_RUNS)/$$corner > $(CROSSING_RUNS)/logs/$$corner.log 2>&1; \
+	  echo "$$? $$start $$(date -u +%s)" > $(CROSSING_RUNS)/logs/$$corner.status; \
+	done
+	$(MAKE) crossings_record
+
+crossings_record:
+	$(PYTHON) benches/crossings.py --runs $(CROSSING_RUNS) --output doc/crossings.rst $(CROSSINGS)
