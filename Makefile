@@ -79,4 +79,5 @@ crossings:
 	$(MAKE) crossings_record
 
 crossings_record:
-	$(PYTHON) benches/crossings.py --runs $(CROSSING_RUNS) --output doc/crossings.rst $(CROSSINGS)
+	$(PYTHON) benches/crossings.py --runs $(CROSSING_RUNS) --output doc/crossings.rst \
+	  --benches "$(CROSSING_BENCHES)" $(CROSSINGS)
