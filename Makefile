@@ -58,10 +58,13 @@ logic_reset:
 	$(PYTHON) benches/logic_reset.py
 
 # BLOCK BENCHES AT THE CROSSINGS
-# Outside CI. Each crossing gets its own run folder, so signoff judges the rows
-# at that crossing alone; a failed crossing still leaves its log for the record.
+# Outside CI. Each crossing gets its own run folders, so signoff judges the rows
+# at that crossing alone, and a failed crossing still leaves its log. Only the
+# offset bench takes --samples, because signoff would otherwise draw 30 samples
+# of every bench in the call.
 CROSSINGS        = slow_cold fast_hot_low slow_bcs fast_wcs
-CROSSING_BENCHES = startup comparator_noise comparator_offset sample_ron dac_settle
+CROSSING_BENCHES = startup comparator_noise sample_ron dac_settle
+CROSSING_SAMPLED = comparator_offset
 CROSSING_RUNS    = build/crossings
 CROSSING_JOBS    = 2
 
@@ -70,14 +73,19 @@ crossings:
 	git rev-parse HEAD > $(CROSSING_RUNS)/logs/tree
 	git status --porcelain --untracked-files=no >> $(CROSSING_RUNS)/logs/tree
 	@for corner in $(CROSSINGS); do \
-	  echo "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 30 -j $(CROSSING_JOBS)"; \
 	  start=$$(date -u +%s); \
-	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 30 -j $(CROSSING_JOBS) \
+	  echo "signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(CROSSING_JOBS)"; \
+	  signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $$corner -j $(CROSSING_JOBS) \
 	    --out $(CROSSING_RUNS)/$$corner > $(CROSSING_RUNS)/logs/$$corner.log 2>&1; \
-	  echo "$$? $$start $$(date -u +%s)" > $(CROSSING_RUNS)/logs/$$corner.status; \
+	  single=$$?; \
+	  echo "signoff sim benches/crossings.toml $(CROSSING_SAMPLED) --corner $$corner --samples 30 -j $(CROSSING_JOBS)"; \
+	  signoff sim benches/crossings.toml $(CROSSING_SAMPLED) --corner $$corner --samples 30 -j $(CROSSING_JOBS) \
+	    --out $(CROSSING_RUNS)/$$corner.samples >> $(CROSSING_RUNS)/logs/$$corner.log 2>&1; \
+	  sampled=$$?; \
+	  echo "$$single $$sampled $$start $$(date -u +%s)" > $(CROSSING_RUNS)/logs/$$corner.status; \
 	done
 	$(MAKE) crossings_record
 
 crossings_record:
 	$(PYTHON) benches/crossings.py --runs $(CROSSING_RUNS) --output doc/crossings.rst \
-	  --benches "$(CROSSING_BENCHES)" $(CROSSINGS)
+	  --benches "$(CROSSING_BENCHES)" --sampled "$(CROSSING_SAMPLED)" $(CROSSINGS)

@@ -33,9 +33,9 @@ def read_run(folder, crossing):
     if not log.is_file() or not status.is_file():
         raise SystemExit(f"crossings: no log or status for {crossing} in {folder}")
     fields = status.read_text().split()
-    if len(fields) != 3 or not all(field.isdigit() for field in fields):
+    if len(fields) != 4 or not all(field.isdigit() for field in fields):
         raise SystemExit(f"crossings: unreadable status for {crossing}: {status.read_text()!r}")
-    run = {"exit": int(fields[0]), "start": int(fields[1]), "stop": int(fields[2]),
+    run = {"exit": [int(fields[0]), int(fields[1])], "start": int(fields[2]), "stop": int(fields[3]),
            "figures": {}, "rows": {}, "messages": [], "netlists": ""}
     for line in log.read_text().splitlines():
         line = line.strip()
@@ -93,13 +93,14 @@ def summary(values):
     return f"{min(numbers):.5g} to {max(numbers):.5g} ({len(numbers)} runs)"
 
 
-def record(folder, crossings, benches):
+def record(folder, crossings, benches, sampled):
     config = load(CONFIG)
     corners = {corner["name"]: corner for corner in config["corner"]}
     unknown = [name for name in crossings if name not in corners]
     if unknown:
         raise SystemExit(f"crossings: {', '.join(unknown)} not in {CONFIG}")
     runs = {name: read_run(folder, name) for name in crossings}
+    benches = benches + sampled
     rows = [row for row in config["spec"] if row["figure"].split(".")[0] in benches]
     start = min(run["start"] for run in runs.values())
     stop = max(run["stop"] for run in runs.values())
@@ -107,14 +108,16 @@ def record(folder, crossings, benches):
 
     out = [".. Written by benches/crossings.py from the logs of make crossings. Not edited by hand.", ""]
     out += ["Block benches at the crossings", "==============================", ""]
-    out += ["Each block's shortest testbench was run once at every crossing of process, supply,",
-            "temperature and passives that the specification's ranges allow and the three",
-            "sign-off corners leave out. Every figure below is judged by signoff against the",
-            "row it serves, at that crossing alone.", ""]
+    out += ["Each block's shortest testbench was run once at the crossings of process, supply,",
+            "temperature and passives that the specification's ranges allow: slow and cold,",
+            "fast and hot at the low supply, and passives against transistors (the reasons",
+            f"for each choice are in {CONFIG}). Every figure below is judged by signoff against",
+            "the row it serves, at that crossing alone.", ""]
 
     out += ["Run", "---", ""]
-    out += [f"- Command: ``make crossings``, which runs ``signoff sim {CONFIG} {' '.join(benches)}",
-            f"  --corner CROSSING --samples 30`` once for each crossing.",
+    out += [f"- Command: ``make crossings``, which calls ``signoff sim {CONFIG} {' '.join(benches)}",
+            f"  --corner CROSSING`` and ``signoff sim {CONFIG} {' '.join(sampled)} --corner CROSSING",
+            "  --samples 30`` once for each crossing.",
             f"- Date: {stamp(start):%Y-%m-%d %H:%M} to {stamp(stop):%Y-%m-%d %H:%M} UTC.",
             f"- Tree: {tree(folder)}.",
             f"- Netlists: {runs[crossings[0]]['netlists'] or 'not stated by the run'}.", ""]
@@ -125,8 +128,9 @@ def record(folder, crossings, benches):
         corner, run = corners[name], runs[name]
         minutes = (run["stop"] - run["start"]) / 60
         lines.append([name, corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C",
-                      passives(corner), f"{minutes:.1f} min", run["exit"]])
+                      passives(corner), f"{minutes:.1f} min", "{} and {}".format(*run["exit"])])
     out += table(["Crossing", "Process", "VDD", "Temperature", "Passives", "Run time", "Exit"], lines)
+    out += ["The run time covers both calls, and Exit gives the exit status of each.", ""]
 
     out += ["Rows", "----", ""]
     out += ["Each cell gives signoff's verdict and its figure, worst over the row's", "sweep or samples.", ""]
@@ -148,8 +152,9 @@ def record(folder, crossings, benches):
     failures = []
     for name in crossings:
         run = runs[name]
-        if run["exit"]:
-            failures.append(f"- {name}: signoff sim exited with {run['exit']}.")
+        for call, code in zip(("single", "sampled"), run["exit"]):
+            if code:
+                failures.append(f"- {name}: the {call} call of signoff sim exited with {code}.")
         for row in rows:
             verdict = run["rows"].get(row["name"])
             if verdict is None:
@@ -184,9 +189,10 @@ def main():
     parser.add_argument("--runs", type=Path, required=True)
     parser.add_argument("--output", type=Path, required=True)
     parser.add_argument("--benches", required=True)
+    parser.add_argument("--sampled", default="")
     parser.add_argument("crossings", nargs="+")
     arguments = parser.parse_args()
-    text = record(arguments.runs, arguments.crossings, arguments.benches.split())
+    text = record(arguments.runs, arguments.crossings, arguments.benches.split(), arguments.sampled.split())
     arguments.output.write_text(text)
     return 0
 
