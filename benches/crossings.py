@@ -100,8 +100,8 @@ def record(folder, crossings, benches, sampled):
     if unknown:
         raise SystemExit(f"crossings: {', '.join(unknown)} not in {CONFIG}")
     runs = {name: read_run(folder, name) for name in crossings}
-    benches = benches + sampled
-    rows = [row for row in config["spec"] if row["figure"].split(".")[0] in benches]
+    every = benches + sampled
+    rows = [row for row in config["spec"] if row["figure"].split(".")[0] in every]
     start = min(run["start"] for run in runs.values())
     stop = max(run["stop"] for run in runs.values())
     stamp = lambda seconds: datetime.datetime.fromtimestamp(seconds, datetime.timezone.utc)
@@ -161,7 +161,7 @@ def record(folder, crossings, benches, sampled):
                 failures.append(f"- {name}: no verdict for row {row['name']}.")
             elif not verdict[0].startswith("met") and not row.get("stretch"):
                 failures.append(f"- {name}: row {row['name']} {verdict[0]}: {verdict[1]}")
-        for bench in benches:
+        for bench in every:
             if bench not in run["figures"]:
                 failures.append(f"- {name}: bench {bench} printed no figure.")
         for message in run["messages"]:
@@ -171,7 +171,7 @@ def record(folder, crossings, benches, sampled):
 
     out += ["Figures", "-------", ""]
     out += ["Every figure that each testbench printed. Sampled and swept benches give their", "range.", ""]
-    for bench in benches:
+    for bench in every:
         out += [bench, "~" * len(bench), ""]
         names = []
         for name in crossings:
