@@ -7,9 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
-FIGURES = re.compile(r"^(\w+) (\w+): (.*)$")
+FIGURES = re.compile(r"^(\w+) ([^:]+): (\w+=.*)$")
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$")
-PAIR = re.compile(r"(\w+)=(\S+?)(?:,|$)")
+SEPARATOR = re.compile(r",\s+(?=\w+=)")
 
 
 def load(path):
@@ -41,14 +41,15 @@ def read_run(folder, crossing):
         line = line.strip()
         row = ROW.match(line)
         figures = FIGURES.match(line)
-        if row:
+        if line.startswith("Not a sign-off."):
+            run["netlists"] = run["netlists"] or line.removeprefix("Not a sign-off.").split(";")[0].strip()
+        elif row:
             run["rows"][row.group(1)] = (row.group(2), row.group(3))
-        elif figures and "=" in figures.group(3):
+        elif figures:
             bench, where = figures.group(1), figures.group(2)
-            for name, value in PAIR.findall(figures.group(3)):
+            for pair in SEPARATOR.split(figures.group(3)):
+                name, value = pair.split("=", 1)
                 run["figures"].setdefault(bench, {}).setdefault(name, []).append((where, value))
-        elif line.startswith("Not a sign-off."):
-            run["netlists"] = line.removeprefix("Not a sign-off.").split(";")[0].strip()
         elif line:
             run["messages"].append(line)
     return run
@@ -133,20 +134,17 @@ def record(folder, crossings, benches, sampled):
     out += ["The run time covers both calls, and Exit gives the exit status of each.", ""]
 
     out += ["Rows", "----", ""]
-    out += ["Each cell gives signoff's verdict and its figure, worst over the row's", "sweep or samples.", ""]
+    out += ["Each cell gives signoff's verdict on the row and its figure, worst over the",
+            "row's sweep or samples.", ""]
+    lines = []
     for row in rows:
-        limits = []
-        if "min" in row:
-            limits.append(f"at least {row['min']}")
-        if "max" in row:
-            limits.append(f"at most {row['max']}")
-        title = f"{row['name']} ({row['figure']}, {' and '.join(limits)} {row.get('unit', '')}".rstrip() + ")"
-        out += [title, "~" * len(title), ""]
+        limits = [f"at least {row['min']}" if "min" in row else "", f"at most {row['max']}" if "max" in row else ""]
+        cells = [row["name"], row["figure"], " and ".join(limit for limit in limits if limit) + f" {row.get('unit', '')}"]
         for name in crossings:
             verdict = runs[name]["rows"].get(row["name"])
-            text = f"{verdict[0]}: {verdict[1]}" if verdict else "no verdict printed"
-            out.append(f"- {name}: {text}")
-        out.append("")
+            cells.append(f"{verdict[0].split()[0]}, {verdict[1].split(' (')[0]}" if verdict else "no verdict")
+        lines.append([cell.strip() for cell in cells])
+    out += table(["Row", "Figure", "Limit"] + crossings, lines)
 
     out += ["Failures", "--------", ""]
     failures = []
