@@ -1,6 +1,9 @@
 dac_settle: settling of one side's TOP node
 .include $ROOT/spice/bootstrap.sp
 .include $ROOT/spice/dac_driver.sp
+.include $ROOT/spice/lsb_driver.sp
+.include $ROOT/spice/sample_done.sp
+.include $ROOT/spice/sample_driver.sp
 .include $ROOT/spice/cdac.sp
 .include $ROOT/spice/top_reset.sp
 .options reltol=1e-4
@@ -39,23 +42,25 @@ xbuf_dn_msb dn_msb dn_msb_in vdd_buffers 0 sg13g2_buf_2
 xbuf_dn_lsb dn_lsb dn_lsb_in vdd_buffers 0 sg13g2_buf_2
 
 * ONE SIDE
-* The LSB-array drivers take SAMPLE tied low, so their plates stay at VCM
+* The LSB-array drivers have no sample switch, so their plates stay at VCM
 * (or at a preset reference) while the MSB array tracks.
 xboot vdd 0 in vg sample bootstrap
+xdone vdd 0 sample done done_b sample_done
 xdac top topl bm4 bm3 bm2 bm1 bm0 bs bl4 bl3 bl2 bl1 bl0 vcm 0 cdac
 xreset top topl vcm toprst 0 top_reset
 ccomparator top 0 30f $ comparator input
-xm4 vdd 0 bm4 in vg vrefp vcm vrefn sample up_msb dn_msb dac_driver size=16
-xm3 vdd 0 bm3 in vg vrefp vcm vrefn sample 0 0 dac_driver size=8
-xm2 vdd 0 bm2 in vg vrefp vcm vrefn sample 0 0 dac_driver size=4
-xm1 vdd 0 bm1 in vg vrefp vcm vrefn sample 0 0 dac_driver size=2
-xm0 vdd 0 bm0 in vg vrefp vcm vrefn sample 0 0 dac_driver size=1
-xs vdd 0 bs in vg vrefp vcm vrefn sample 0 0 dac_driver size=1
-xl4 vdd 0 bl4 vcm 0 vrefp vcm vrefn 0 up_lsb dn_lsb dac_driver size=16
-xl3 vdd 0 bl3 vcm 0 vrefp vcm vrefn 0 0 0 dac_driver size=8
-xl2 vdd 0 bl2 vcm 0 vrefp vcm vrefn 0 0 0 dac_driver size=4
-xl1 vdd 0 bl1 vcm 0 vrefp vcm vrefn 0 0 0 dac_driver size=2
-xl0 vdd 0 bl0 vcm 0 vrefp vcm vrefn 0 0 0 dac_driver size=1
+xw_top top 0 cparasitic c=5f $ estimated wire to the comparator and the top reset
+xm4 vdd 0 bm4 in vg vrefp vcm vrefn done done_b up_msb dn_msb dac_driver size=16
+xm3 vdd 0 bm3 in vg vrefp vcm vrefn done done_b 0 0 dac_driver size=8
+xm2 vdd 0 bm2 in vg vrefp vcm vrefn done done_b 0 0 dac_driver size=4
+xm1 vdd 0 bm1 in vg vrefp vcm vrefn done done_b 0 0 dac_driver size=2
+xm0 vdd 0 bm0 in vg vrefp vcm vrefn done done_b 0 0 dac_driver size=1
+xs vdd 0 bs in vg vcm done_b sample_driver
+xl4 vdd 0 bl4 vrefp vcm vrefn up_lsb dn_lsb lsb_driver size=16
+xl3 vdd 0 bl3 vrefp vcm vrefn 0 0 lsb_driver size=8
+xl2 vdd 0 bl2 vrefp vcm vrefn 0 0 lsb_driver size=4
+xl1 vdd 0 bl1 vrefp vcm vrefn 0 0 lsb_driver size=2
+xl0 vdd 0 bl0 vrefp vcm vrefn 0 0 lsb_driver size=1
 
 .control
 tran 0.2n 520n

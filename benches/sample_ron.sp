@@ -1,6 +1,9 @@
 sample_ron: sampling path on-resistance and tracking
 .include $ROOT/spice/bootstrap.sp
 .include $ROOT/spice/dac_driver.sp
+.include $ROOT/spice/lsb_driver.sp
+.include $ROOT/spice/sample_done.sp
+.include $ROOT/spice/sample_driver.sp
 .include $ROOT/spice/cdac.sp
 .include $ROOT/spice/top_reset.sp
 .options reltol=1e-4
@@ -30,12 +33,13 @@ vsample_ron sample_ron_in 0 pwl(0 0 20n 0 20.1n {vdd} 470n {vdd} 470.1n 0 520n 0
 xbuf_sample_ron sample_ron sample_ron_in vdd 0 sg13g2_buf_2
 vramp ramp 0 pwl(0 0 40n 0 440n 0.8)
 xboot_ron vdd 0 ramp vg_ron sample_ron bootstrap
-xron16 vdd 0 bot16 ramp vg_ron vrefp_test vcm_test vrefn_test sample_ron 0 0 dac_driver size=16
-xron8 vdd 0 bot8 ramp vg_ron vrefp_test vcm_test vrefn_test sample_ron 0 0 dac_driver size=8
-xron4 vdd 0 bot4 ramp vg_ron vrefp_test vcm_test vrefn_test sample_ron 0 0 dac_driver size=4
-xron2 vdd 0 bot2 ramp vg_ron vrefp_test vcm_test vrefn_test sample_ron 0 0 dac_driver size=2
-xron1 vdd 0 bot1 ramp vg_ron vrefp_test vcm_test vrefn_test sample_ron 0 0 dac_driver size=1
-xronsample vdd 0 botsample ramp vg_ron vrefp_test vcm_test vrefn_test sample_ron 0 0 dac_driver size=1
+xdone_ron vdd 0 sample_ron done_ron done_ron_b sample_done
+xron16 vdd 0 bot16 ramp vg_ron vrefp_test vcm_test vrefn_test done_ron done_ron_b 0 0 dac_driver size=16
+xron8 vdd 0 bot8 ramp vg_ron vrefp_test vcm_test vrefn_test done_ron done_ron_b 0 0 dac_driver size=8
+xron4 vdd 0 bot4 ramp vg_ron vrefp_test vcm_test vrefn_test done_ron done_ron_b 0 0 dac_driver size=4
+xron2 vdd 0 bot2 ramp vg_ron vrefp_test vcm_test vrefn_test done_ron done_ron_b 0 0 dac_driver size=2
+xron1 vdd 0 bot1 ramp vg_ron vrefp_test vcm_test vrefn_test done_ron done_ron_b 0 0 dac_driver size=1
+xronsample vdd 0 botsample ramp vg_ron vcm_test done_ron_b sample_driver
 * The currents stop before SAMPLE falls, so no plate is charged while it floats.
 itest16 0 bot16 pwl(0 0 30n 0 31n 32u 445n 32u 446n 0)
 itest8 0 bot8 pwl(0 0 30n 0 31n 16u 445n 16u 446n 0)
@@ -45,9 +49,9 @@ itest1 0 bot1 pwl(0 0 30n 0 31n 2u 445n 2u 446n 0)
 itestsample 0 botsample pwl(0 0 30n 0 31n 2u 445n 2u 446n 0)
 
 * Unit drivers after sampling, one for each reference
-xronvcm vdd 0 botvcm vcm_test 0 vrefp_test vcm_test vrefn_test 0 0 0 dac_driver size=1
-xronrefp vdd 0 botrefp vcm_test 0 vrefp_test vcm_test vrefn_test 0 high 0 dac_driver size=1
-xronrefn vdd 0 botrefn vcm_test 0 vrefp_test vcm_test vrefn_test 0 0 high dac_driver size=1
+xronvcm vdd 0 botvcm vcm_test 0 vrefp_test vcm_test vrefn_test high 0 0 0 dac_driver size=1
+xronrefp vdd 0 botrefp vcm_test 0 vrefp_test vcm_test vrefn_test high 0 high 0 dac_driver size=1
+xronrefn vdd 0 botrefn vcm_test 0 vrefp_test vcm_test vrefn_test high 0 0 high dac_driver size=1
 itestvcm 0 botvcm 2u
 itestrefp 0 botrefp 2u
 itestrefn 0 botrefn 2u
@@ -73,17 +77,18 @@ xboot vdd 0 in vg sample bootstrap
 xdac top topl bm4 bm3 bm2 bm1 bm0 bs bl4 bl3 bl2 bl1 bl0 vcm 0 cdac
 xreset top topl vcm toprst 0 top_reset
 ccomparator top 0 30f $ comparator input
-xm4 vdd 0 bm4 in vg vrefp vcm vrefn sample up16 dn16 dac_driver size=16
-xm3 vdd 0 bm3 in vg vrefp vcm vrefn sample 0 0 dac_driver size=8
-xm2 vdd 0 bm2 in vg vrefp vcm vrefn sample 0 0 dac_driver size=4
-xm1 vdd 0 bm1 in vg vrefp vcm vrefn sample 0 0 dac_driver size=2
-xm0 vdd 0 bm0 in vg vrefp vcm vrefn sample 0 0 dac_driver size=1
-xs vdd 0 bs in vg vrefp vcm vrefn sample 0 0 dac_driver size=1
-xl4 vdd 0 bl4 vcm 0 vrefp vcm vrefn 0 0 0 dac_driver size=16
-xl3 vdd 0 bl3 vcm 0 vrefp vcm vrefn 0 0 0 dac_driver size=8
-xl2 vdd 0 bl2 vcm 0 vrefp vcm vrefn 0 0 0 dac_driver size=4
-xl1 vdd 0 bl1 vcm 0 vrefp vcm vrefn 0 0 0 dac_driver size=2
-xl0 vdd 0 bl0 vcm 0 vrefp vcm vrefn 0 0 0 dac_driver size=1
+xdone vdd 0 sample done done_b sample_done
+xm4 vdd 0 bm4 in vg vrefp vcm vrefn done done_b up16 dn16 dac_driver size=16
+xm3 vdd 0 bm3 in vg vrefp vcm vrefn done done_b 0 0 dac_driver size=8
+xm2 vdd 0 bm2 in vg vrefp vcm vrefn done done_b 0 0 dac_driver size=4
+xm1 vdd 0 bm1 in vg vrefp vcm vrefn done done_b 0 0 dac_driver size=2
+xm0 vdd 0 bm0 in vg vrefp vcm vrefn done done_b 0 0 dac_driver size=1
+xs vdd 0 bs in vg vcm done_b sample_driver
+xl4 vdd 0 bl4 vrefp vcm vrefn 0 0 lsb_driver size=16
+xl3 vdd 0 bl3 vrefp vcm vrefn 0 0 lsb_driver size=8
+xl2 vdd 0 bl2 vrefp vcm vrefn 0 0 lsb_driver size=4
+xl1 vdd 0 bl1 vrefp vcm vrefn 0 0 lsb_driver size=2
+xl0 vdd 0 bl0 vrefp vcm vrefn 0 0 lsb_driver size=1
 
 .control
 tran 0.5n 700n

@@ -14,7 +14,10 @@ xseq CLK RST_N CAL_EN
 + VDD VSS sar_sequencer
 
 * LOGIC TO ANALOG BUFFERS
-xbuf_sample SAMPLE SAMPLE_Q VDD VSS sg13g2_buf_4  ; two boosters, twelve drivers
+* SAMPLE's rise must stay near 0.4 ns at slow_cold, because a faster one lets
+* each bootstrap lose boost charge to its own pull-down (design note "DAC
+* drivers with shared sampling logic").
+xbuf_sample SAMPLE SAMPLE_Q VDD VSS sg13g2_buf_2
 xbuf_toprst TOPRST TOPRST_Q VDD VSS sg13g2_buf_2
 xbuf_clkc CLKC CLKC_Q VDD VSS sg13g2_buf_2
 xbuf_up_m4 UP_M_4 UP_M_Q_4 VDD VSS sg13g2_buf_2
@@ -52,6 +55,12 @@ xw_inn INN VSS cparasitic c=20f
 xw_vgp VGP VSS cparasitic c=10f
 xw_vgn VGN VSS cparasitic c=10f
 xw_vbias VBIAS VSS cparasitic c=5f
+xw_topp TOPP VSS cparasitic c=5f        ; array to the comparator and the top reset
+xw_topn TOPN VSS cparasitic c=5f
+xw_donep DONEP VSS cparasitic c=10f     ; along one side's six drivers
+xw_donep_b DONEP_B VSS cparasitic c=10f
+xw_donen DONEN VSS cparasitic c=10f
+xw_donen_b DONEN_B VSS cparasitic c=10f
 xw_up_m4 UP_M_4 VSS cparasitic c=8f
 xw_up_m3 UP_M_3 VSS cparasitic c=8f
 xw_up_m2 UP_M_2 VSS cparasitic c=8f
@@ -78,34 +87,36 @@ xbootp VDD VSS INP VGP SAMPLE bootstrap
 xrstp TOPP TOPLP VCM TOPRST VSS top_reset
 xdacp TOPP TOPLP BMP4 BMP3 BMP2 BMP1 BMP0 BSP
 + BLP4 BLP3 BLP2 BLP1 BLP0 VCM VSS cdac
-xdmp4 VDD VSS BMP4 INP VGP VREFP VCM VREFN SAMPLE UP_M_4 DN_M_4 dac_driver size=16
-xdmp3 VDD VSS BMP3 INP VGP VREFP VCM VREFN SAMPLE UP_M_3 DN_M_3 dac_driver size=8
-xdmp2 VDD VSS BMP2 INP VGP VREFP VCM VREFN SAMPLE UP_M_2 DN_M_2 dac_driver size=4
-xdmp1 VDD VSS BMP1 INP VGP VREFP VCM VREFN SAMPLE UP_M_1 DN_M_1 dac_driver size=2
-xdmp0 VDD VSS BMP0 INP VGP VREFP VCM VREFN SAMPLE UP_M_0 DN_M_0 dac_driver size=1
-xdsp VDD VSS BSP INP VGP VREFP VCM VREFN SAMPLE VSS VSS dac_driver size=1
-xdlp4 VDD VSS BLP4 VCM VSS VREFP VCM VREFN VSS UP_L_4 DN_L_4 dac_driver size=16
-xdlp3 VDD VSS BLP3 VCM VSS VREFP VCM VREFN VSS UP_L_3 DN_L_3 dac_driver size=8
-xdlp2 VDD VSS BLP2 VCM VSS VREFP VCM VREFN VSS UP_L_2 DN_L_2 dac_driver size=4
-xdlp1 VDD VSS BLP1 VCM VSS VREFP VCM VREFN VSS UP_L_1 DN_L_1 dac_driver size=2
-xdlp0 VDD VSS BLP0 VCM VSS VREFP VCM VREFN VSS UP_L_0 DN_L_0 dac_driver size=1
+xdonep VDD VSS SAMPLE DONEP DONEP_B sample_done
+xdmp4 VDD VSS BMP4 INP VGP VREFP VCM VREFN DONEP DONEP_B UP_M_4 DN_M_4 dac_driver size=16
+xdmp3 VDD VSS BMP3 INP VGP VREFP VCM VREFN DONEP DONEP_B UP_M_3 DN_M_3 dac_driver size=8
+xdmp2 VDD VSS BMP2 INP VGP VREFP VCM VREFN DONEP DONEP_B UP_M_2 DN_M_2 dac_driver size=4
+xdmp1 VDD VSS BMP1 INP VGP VREFP VCM VREFN DONEP DONEP_B UP_M_1 DN_M_1 dac_driver size=2
+xdmp0 VDD VSS BMP0 INP VGP VREFP VCM VREFN DONEP DONEP_B UP_M_0 DN_M_0 dac_driver size=1
+xdsp VDD VSS BSP INP VGP VCM DONEP_B sample_driver
+xdlp4 VDD VSS BLP4 VREFP VCM VREFN UP_L_4 DN_L_4 lsb_driver size=16
+xdlp3 VDD VSS BLP3 VREFP VCM VREFN UP_L_3 DN_L_3 lsb_driver size=8
+xdlp2 VDD VSS BLP2 VREFP VCM VREFN UP_L_2 DN_L_2 lsb_driver size=4
+xdlp1 VDD VSS BLP1 VREFP VCM VREFN UP_L_1 DN_L_1 lsb_driver size=2
+xdlp0 VDD VSS BLP0 VREFP VCM VREFN UP_L_0 DN_L_0 lsb_driver size=1
 
 * N SIDE
 xbootn VDD VSS INN VGN SAMPLE bootstrap
 xrstn TOPN TOPLN VCM TOPRST VSS top_reset
 xdacn TOPN TOPLN BMN4 BMN3 BMN2 BMN1 BMN0 BSN
 + BLN4 BLN3 BLN2 BLN1 BLN0 VCM VSS cdac
-xdmn4 VDD VSS BMN4 INN VGN VREFP VCM VREFN SAMPLE DN_M_4 UP_M_4 dac_driver size=16
-xdmn3 VDD VSS BMN3 INN VGN VREFP VCM VREFN SAMPLE DN_M_3 UP_M_3 dac_driver size=8
-xdmn2 VDD VSS BMN2 INN VGN VREFP VCM VREFN SAMPLE DN_M_2 UP_M_2 dac_driver size=4
-xdmn1 VDD VSS BMN1 INN VGN VREFP VCM VREFN SAMPLE DN_M_1 UP_M_1 dac_driver size=2
-xdmn0 VDD VSS BMN0 INN VGN VREFP VCM VREFN SAMPLE DN_M_0 UP_M_0 dac_driver size=1
-xdsn VDD VSS BSN INN VGN VREFP VCM VREFN SAMPLE VSS VSS dac_driver size=1
-xdln4 VDD VSS BLN4 VCM VSS VREFP VCM VREFN VSS DN_L_4 UP_L_4 dac_driver size=16
-xdln3 VDD VSS BLN3 VCM VSS VREFP VCM VREFN VSS DN_L_3 UP_L_3 dac_driver size=8
-xdln2 VDD VSS BLN2 VCM VSS VREFP VCM VREFN VSS DN_L_2 UP_L_2 dac_driver size=4
-xdln1 VDD VSS BLN1 VCM VSS VREFP VCM VREFN VSS DN_L_1 UP_L_1 dac_driver size=2
-xdln0 VDD VSS BLN0 VCM VSS VREFP VCM VREFN VSS DN_L_0 UP_L_0 dac_driver size=1
+xdonen VDD VSS SAMPLE DONEN DONEN_B sample_done
+xdmn4 VDD VSS BMN4 INN VGN VREFP VCM VREFN DONEN DONEN_B DN_M_4 UP_M_4 dac_driver size=16
+xdmn3 VDD VSS BMN3 INN VGN VREFP VCM VREFN DONEN DONEN_B DN_M_3 UP_M_3 dac_driver size=8
+xdmn2 VDD VSS BMN2 INN VGN VREFP VCM VREFN DONEN DONEN_B DN_M_2 UP_M_2 dac_driver size=4
+xdmn1 VDD VSS BMN1 INN VGN VREFP VCM VREFN DONEN DONEN_B DN_M_1 UP_M_1 dac_driver size=2
+xdmn0 VDD VSS BMN0 INN VGN VREFP VCM VREFN DONEN DONEN_B DN_M_0 UP_M_0 dac_driver size=1
+xdsn VDD VSS BSN INN VGN VCM DONEN_B sample_driver
+xdln4 VDD VSS BLN4 VREFP VCM VREFN DN_L_4 UP_L_4 lsb_driver size=16
+xdln3 VDD VSS BLN3 VREFP VCM VREFN DN_L_3 UP_L_3 lsb_driver size=8
+xdln2 VDD VSS BLN2 VREFP VCM VREFN DN_L_2 UP_L_2 lsb_driver size=4
+xdln1 VDD VSS BLN1 VREFP VCM VREFN DN_L_1 UP_L_1 lsb_driver size=2
+xdln0 VDD VSS BLN0 VREFP VCM VREFN DN_L_0 UP_L_0 lsb_driver size=1
 
 * COMPARATOR AND BIAS
 xcmp VDD VSS TOPN TOPP CLKC OUTP OUTN VBIAS comparator  ; INP on TOPN, so DEC = 1 means the residue is positive

@@ -1,0 +1,77 @@
+.subckt lsb_driver VDD VSS BOT VREFP VCM VREFN UP DN size=1
+
+* SIZES
+* The same switches as dac_driver, less the sample switch, since the LSB
+* array never samples. Its plates sit at VCM or at a preset reference while
+* the MSB array tracks.
+.param fingers = {max(1, size/4)}
+.param drains = {ceil(fingers/2)}
+.param sources = {fingers + 1 - drains}
+.param wvcm = {0.8u*size} $ only 0.68 V of drive at slow_cold, 14 kohm a unit there
+.param wrefp = {0.6u*size} $ 10 kohm a unit at slow_cold, matched to the VCM switch
+.param wrefn = {0.3u*size} $ full VDD of drive, 3.1 kohm a unit at slow_cold
+.param wdrive = {0.3u*fingers} $ gate drivers follow the finger count
+.param wstack = {4*wdrive} $ four in series pull up about as one of wdrive
+
+* SWITCHES
+XMVCM BOT VCM_GATE VCM VSS sg13_lv_nmos w={wvcm} l=0.13u ng={fingers}
++ ad={drains*wvcm/fingers*0.34u} as={sources*wvcm/fingers*0.34u}
++ pd={drains*2*(wvcm/fingers+0.34u)} ps={sources*2*(wvcm/fingers+0.34u)}
+XMREFP BOT REFP_GATE VREFP VDD sg13_lv_pmos w={wrefp} l=0.13u ng={fingers}
++ ad={drains*wrefp/fingers*0.34u} as={sources*wrefp/fingers*0.34u}
++ pd={drains*2*(wrefp/fingers+0.34u)} ps={sources*2*(wrefp/fingers+0.34u)}
+XMREFN BOT REFN_GATE VREFN VSS sg13_lv_nmos w={wrefn} l=0.13u ng={fingers}
++ ad={drains*wrefn/fingers*0.34u} as={sources*wrefn/fingers*0.34u}
++ pd={drains*2*(wrefn/fingers+0.34u)} ps={sources*2*(wrefn/fingers+0.34u)}
+
+* VREFP ON
+* Rises fast to open the VCM switch on a request and falls slowly at a release.
+XMSN VCM_HOLD REFP_GATE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMSP VCM_HOLD REFP_GATE VDD VDD sg13_lv_pmos w={2*wdrive} l=0.13u ng=1
++ ad={2*wdrive*0.34u} as={2*wdrive*0.34u} pd={2*(2*wdrive+0.34u)} ps={2*(2*wdrive+0.34u)}
+
+* VCM SWITCH GATE
+* High only with no request and both reference gates off, sensed on the
+* gates themselves. The last inputs to settle sit nearest the output.
+XMVN1 VCM_GATE UP VSS VSS sg13_lv_nmos w={wdrive} l=0.13u ng=1
++ ad={wdrive*0.34u} as={wdrive*0.34u} pd={2*(wdrive+0.34u)} ps={2*(wdrive+0.34u)}
+XMVN2 VCM_GATE DN VSS VSS sg13_lv_nmos w={wdrive} l=0.13u ng=1
++ ad={wdrive*0.34u} as={wdrive*0.34u} pd={2*(wdrive+0.34u)} ps={2*(wdrive+0.34u)}
+XMVN3 VCM_GATE VCM_HOLD VSS VSS sg13_lv_nmos w={wdrive} l=0.13u ng=1
++ ad={wdrive*0.34u} as={wdrive*0.34u} pd={2*(wdrive+0.34u)} ps={2*(wdrive+0.34u)}
+XMVN4 VCM_GATE REFN_GATE VSS VSS sg13_lv_nmos w={wdrive} l=0.13u ng=1
++ ad={wdrive*0.34u} as={wdrive*0.34u} pd={2*(wdrive+0.34u)} ps={2*(wdrive+0.34u)}
+XMVP1 VCM_P1 UP VDD VDD sg13_lv_pmos w={wstack} l=0.13u ng=1
++ ad={wstack*0.34u} as={wstack*0.34u} pd={2*(wstack+0.34u)} ps={2*(wstack+0.34u)}
+XMVP2 VCM_P2 DN VCM_P1 VDD sg13_lv_pmos w={wstack} l=0.13u ng=1
++ ad={wstack*0.34u} as={wstack*0.34u} pd={2*(wstack+0.34u)} ps={2*(wstack+0.34u)}
+XMVP3 VCM_P3 REFN_GATE VCM_P2 VDD sg13_lv_pmos w={wstack} l=0.13u ng=1
++ ad={wstack*0.34u} as={wstack*0.34u} pd={2*(wstack+0.34u)} ps={2*(wstack+0.34u)}
+XMVP4 VCM_GATE VCM_HOLD VCM_P3 VDD sg13_lv_pmos w={wstack} l=0.13u ng=1
++ ad={wstack*0.34u} as={wstack*0.34u} pd={2*(wstack+0.34u)} ps={2*(wstack+0.34u)}
+
+* VCM OPEN
+* Skewed to trip low, so the references close only once the VCM gate is near VSS.
+XMSVN VCM_OFF VCM_GATE VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMSVP VCM_OFF VCM_GATE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* VREFP SWITCH GATE
+XMPN1 REFP_GATE UP REFP_N1 VSS sg13_lv_nmos w={2*wdrive} l=0.13u ng=1
++ ad={2*wdrive*0.34u} as={2*wdrive*0.34u} pd={2*(2*wdrive+0.34u)} ps={2*(2*wdrive+0.34u)}
+XMPN2 REFP_N1 VCM_OFF VSS VSS sg13_lv_nmos w={2*wdrive} l=0.13u ng=1
++ ad={2*wdrive*0.34u} as={2*wdrive*0.34u} pd={2*(2*wdrive+0.34u)} ps={2*(2*wdrive+0.34u)}
+XMPP1 REFP_GATE UP VDD VDD sg13_lv_pmos w={2*wdrive} l=0.13u ng=1
++ ad={2*wdrive*0.34u} as={2*wdrive*0.34u} pd={2*(2*wdrive+0.34u)} ps={2*(2*wdrive+0.34u)}
+XMPP2 REFP_GATE VCM_OFF VDD VDD sg13_lv_pmos w={2*wdrive} l=0.13u ng=1
++ ad={2*wdrive*0.34u} as={2*wdrive*0.34u} pd={2*(2*wdrive+0.34u)} ps={2*(2*wdrive+0.34u)}
+
+* VREFN SWITCH GATE
+XMNN1 REFN_PRE DN REFN_N1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNN2 REFN_N1 VCM_OFF VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNP1 REFN_PRE DN VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNP2 REFN_PRE VCM_OFF VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNDN REFN_GATE REFN_PRE VSS VSS sg13_lv_nmos w={wdrive} l=0.13u ng=1
++ ad={wdrive*0.34u} as={wdrive*0.34u} pd={2*(wdrive+0.34u)} ps={2*(wdrive+0.34u)}
+XMNDP REFN_GATE REFN_PRE VDD VDD sg13_lv_pmos w={2*wdrive} l=0.13u ng=1
++ ad={2*wdrive*0.34u} as={2*wdrive*0.34u} pd={2*(2*wdrive+0.34u)} ps={2*(2*wdrive+0.34u)}
+.ends lsb_driver
