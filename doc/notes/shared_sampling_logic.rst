@@ -81,6 +81,12 @@ The other corners after the change took 249.0 s (slow_cold, 14449 timepoints,
 iterations). Every corner met function, with a largest code error of 0 LSB
 at tt and 1 LSB at slow_cold and fast_hot.
 
+``signoff sim signoff/mbascal.toml whole_tt --corner tt`` took 887.5 s of
+analysis with 15575 circuit equations, 5917 timepoints and 27866 iterations
+(the sequencer as kit cells), and met function_tt with no code error and
+supply_current at 117.2 uA. The note "Run time of whole_tt" records 1266 s
+and 27083 iterations for the old drivers in the clean-clone run.
+
 Block benches
 -------------
 
