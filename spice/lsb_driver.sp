@@ -25,7 +25,7 @@ XMREFN BOT REFN_GATE VREFN VSS sg13_lv_nmos w={wrefn} l=0.13u ng={fingers}
 + pd={drains*2*(wrefn/fingers+0.34u)} ps={sources*2*(wrefn/fingers+0.34u)}
 
 * VREFP ON
-* Rises fast to open the VCM switch on a request and falls slowly at a release.
+* Falls slowly at a release, so the VCM switch closes well after VREFP opens.
 XMSN VCM_HOLD REFP_GATE VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMSP VCM_HOLD REFP_GATE VDD VDD sg13_lv_pmos w={2*wdrive} l=0.13u ng=1
 + ad={2*wdrive*0.34u} as={2*wdrive*0.34u} pd={2*(2*wdrive+0.34u)} ps={2*(2*wdrive+0.34u)}
