@@ -184,8 +184,8 @@ built yet is marked as planned.
        engine reuses the correction's accumulator and adds at most 1500
        transistors.
      - Device count, CPU time, timepoints and iterations of ``whole``
-       before and after the driver change in the design note "Shared
-       driver logic"; the clean-clone CI time at each landing.
+       before and after the driver change in the design note "DAC drivers
+       with shared sampling logic"; the clean-clone CI time at each landing.
    * - R14
      - The remainder after the preset is up to one code, not half,
        because o falls on a half-code grid in noiseless runs, and a tie

@@ -149,3 +149,7 @@ What is left
   does, which makes its ``ron_msb16_ohm`` and ``stress_v`` pessimistic.
 - The LSB preset during tracking and its release at cycle 5.0 are not yet
   exercised by any testbench. They wait for the calibration engine.
+- An earlier read of the old drivers at slow_cold gave 55 uV for the
+  residue's last nanosecond. The read above gives 76 uV for the same
+  drivers, so that figure is not confirmed, and the new drivers reach 84 uV.
+  Both worst cases are at a residue of about 0.68 V, far from any decision.
