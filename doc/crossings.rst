@@ -15,9 +15,9 @@ Run
 - Command: ``make crossings``, which calls ``signoff sim benches/crossings.toml startup comparator_noise sample_ron dac_settle
   --corner CROSSING`` and ``signoff sim benches/crossings.toml comparator_offset --corner CROSSING
   --samples 30`` once for each crossing.
-- Date: 2026-12-24 01:57 to 2026-12-24 02:16 UTC.
-- Tree: commit 44d11c328a3d, clean.
-- Netlists: Schematic of bias, comparator, sg13g2_buf_1, sg13g2_buf_2, bootstrap and 3 more.
+- Date: 2026-12-24 02:51 to 2026-12-24 03:10 UTC.
+- Tree: commit bbd52e6e7ce7, clean.
+- Netlists: Schematic of bias, comparator, sg13g2_buf_1, sg13g2_buf_2, bootstrap and 5 more.
 
 Crossings
 ---------
@@ -25,10 +25,10 @@ Crossings
 ============  =======  ======  ===========  ========  ========  =======
 Crossing      Process  VDD     Temperature  Passives  Run time  Exit
 ============  =======  ======  ===========  ========  ========  =======
-slow_cold     ss       1.08 V  -40 C        wcs       4.7 min   0 and 0
-fast_hot_low  ff       1.08 V  105 C        bcs       4.6 min   0 and 0
-slow_bcs      ss       1.08 V  105 C        bcs       4.9 min   0 and 0
-fast_wcs      ff       1.32 V  -40 C        wcs       5.2 min   0 and 0
+slow_cold     ss       1.08 V  -40 C        wcs       5.6 min   0 and 0
+fast_hot_low  ff       1.08 V  105 C        bcs       4.7 min   0 and 0
+slow_bcs      ss       1.08 V  105 C        bcs       5.0 min   0 and 0
+fast_wcs      ff       1.32 V  -40 C        wcs       4.6 min   0 and 0
 ============  =======  ======  ===========  ========  ========  =======
 
 The run time covers both calls, and Exit gives the exit status of each.
@@ -51,11 +51,11 @@ startup_slow        startup.settle_slow_us           at most 2 us               
 tail_margin         comparator_noise.tail_margin_mv  at least 50 mV                met, 75.2287 mV      met, 155.08 mV     met, 55.3593 mV    met, 406.927 mV
 preamp_gain         comparator_noise.preamp_gain     at least 10                   met, 12.1283         met, 11.4522       met, 11.6918       met, 12.194
 decision_time       comparator_noise.decide_ns       at most 5 ns                  met, 1.8758 ns       met, 0.9983 ns     met, 1.806 ns      met, 0.6922 ns
-reference_settling  dac_settle.ref_settle_ns         at most 12 ns                 met, 2.2384 ns       met, 1.4705 ns     met, 2.3175 ns     met, 1.6623 ns
-vcm_settling        dac_settle.vcm_settle_ns         at most 15 ns                 met, 5.051 ns        met, 5.1371 ns     met, 6.4472 ns     met, 2.8723 ns
+reference_settling  dac_settle.ref_settle_ns         at most 12 ns                 met, 2.7336 ns       met, 1.3307 ns     met, 2.287 ns      met, 1.7685 ns
+vcm_settling        dac_settle.vcm_settle_ns         at most 15 ns                 met, 5.2038 ns       met, 5.3728 ns     met, 6.7914 ns     met, 3.0252 ns
 tracking            sample_ron.track_err_mv          at most 0.39 mV               met, 5.55112e-14 mV  met, 0.0037 mV     met, 0.0001 mV     met, 5.55112e-14 mV
-sample_resistance   sample_ron.ron_msb16_ohm         at most 1000 ohm              met, 303.9169 ohm    met, 210.3158 ohm  met, 381.011 ohm   met, 125.1676 ohm
-bootstrap_stress    sample_ron.stress_v              at most 1.65 V                met, 1.14053 V       met, 1.10337 V     met, 1.10912 V     met, 1.35139 V
+sample_resistance   sample_ron.ron_msb16_ohm         at most 1000 ohm              met, 346.4486 ohm    met, 210.9645 ohm  met, 401.7435 ohm  met, 128.39 ohm
+bootstrap_stress    sample_ron.stress_v              at most 1.65 V                met, 1.15934 V       met, 1.11522 V     met, 1.13191 V     met, 1.3666 V
 ==================  ===============================  ============================  ===================  =================  =================  ===================
 
 Failures
@@ -121,14 +121,14 @@ sample_ron
 ===================  ==========  ============  ========  ==========
 Figure               slow_cold   fast_hot_low  slow_bcs  fast_wcs
 ===================  ==========  ============  ========  ==========
-ron_msb16_ohm        303.92      210.32        381.01    125.17
-ron_msb8_ohm         607.76      420.59        761.93    250.31
-ron_msb4_ohm         1215        840.83        1523.1    500.42
-ron_msb2_ohm         2813.4      1832.4        3496.9    1086.1
-ron_msb1_ohm         6578        3973.6        8128.1    2338
-ron_sample_unit_ohm  6578        3973.6        8128.1    2338
-ron_vcm_ohm          13850       3616.7        7625.8    1527
-ron_vrefp_ohm        9970.4      5253.9        9163.7    6173.4
+ron_msb16_ohm        346.45      210.96        401.74    128.39
+ron_msb8_ohm         692.82      421.88        803.39    256.75
+ron_msb4_ohm         1385        843.42        1606      513.31
+ron_msb2_ohm         3232.7      1838.3        3699.3    1115.3
+ron_msb1_ohm         7624.1      3986.8        8628.1    2403.1
+ron_sample_unit_ohm  7630.5      3991.5        8635.5    2404.8
+ron_vcm_ohm          13850       3617.1        7625.9    1527
+ron_vrefp_ohm        9970.4      5253.5        9163.6    6173.4
 ron_vrefn_ohm        3138.5      3119.3        3764.5    1838
 ron_toprst_top_ohm   3325.7      828.37        1655.8    351.62
 ron_toprst_topl_ohm  3325.7      828.37        1655.8    351.62
@@ -137,8 +137,8 @@ from_low_top         0.4         0.4           0.4       0.4
 from_high_bottom     0.5         0.5           0.5       0.5
 from_high_top        0.4         0.4           0.4       0.4
 track_err_mv         5.5511e-14  0.0037        0.0001    5.5511e-14
-stress_v             1.1405      1.1034        1.1091    1.3514
-vg_peak_v            1.677       1.6417        1.6076    1.8179
+stress_v             1.1593      1.1152        1.1319    1.3666
+vg_peak_v            1.6529      1.6408        1.5974    1.8057
 ===================  ==========  ============  ========  ==========
 
 dac_settle
@@ -147,36 +147,36 @@ dac_settle
 =================  ===========  ============  ===========  ===========
 Figure             slow_cold    fast_hot_low  slow_bcs     fast_wcs
 =================  ===========  ============  ===========  ===========
-a_before_msb       0.025801     0.028006      0.028175     0.024836
-a_before_lsb       0.21175      0.21256       0.2127       0.2108
-a_end              0.21869      0.21944       0.21958      0.21775
-b_before_msb       0.76971      0.76624       0.76643      0.7688
-b_before_lsb       0.5837       0.58162       0.58183      0.58278
-b_end              0.57676      0.57474       0.57495      0.57583
-a_vcm_settled      1.8113e-07   1.8143e-07    1.8267e-07   1.7917e-07
-b_vcm_settled      4.3135e-07   4.3144e-07    4.3275e-07   4.2917e-07
-a_ref_settled      2.0979e-07   2.0902e-07    2.0987e-07   2.0921e-07
-b_ref_settled      4.5936e-07   4.5842e-07    4.5903e-07   4.5815e-07
-a_early            0.21175      0.21256       0.2127       0.2108
-b_early            0.5837       0.58162       0.58183      0.58278
-a_vg_low           1.7874e-07   1.7885e-07    1.7953e-07   1.7778e-07
-a_vcm_close        1.807e-07    1.8126e-07    1.8239e-07   1.7907e-07
-b_vg_low           4.2875e-07   4.2887e-07    4.2954e-07   4.2779e-07
-b_vcm_close        4.307e-07    4.3126e-07    4.3239e-07   4.2906e-07
-a_vcm_open         2.0796e-07   2.0782e-07    2.0796e-07   2.0774e-07
-a_ref_close        2.0834e-07   2.0805e-07    2.0834e-07   2.079e-07
-b_vcm_open         4.5792e-07   4.5779e-07    4.5792e-07   4.5772e-07
-b_ref_close        4.5842e-07   4.5808e-07    4.584e-07    4.5791e-07
-release_ref_open   2.7024e-07   2.7018e-07    2.7024e-07   2.7014e-07
-release_vcm_close  2.7064e-07   2.7043e-07    2.7064e-07   2.703e-07
-idd_track          -2.6606e-09  -6.3032e-07   -3.0108e-08  -3.3739e-08
-ref_settle_ns      2.2384       1.4705        2.3175       1.6623
-ref_drift_lsb      0            0.00046497    0            0
-vcm_settle_ns      5.051        5.1371        6.4472       2.8723
-bbm_sample_ns      1.9471       2.386         2.8488       1.2778
-bbm_ref_ns         0.3838       0.2296        0.3731       0.1522
-bbm_release_ns     0.3954       0.2503        0.3925       0.1586
-idd_static_ua      0.0026606    0.63031       0.030108     0.033739
+a_before_msb       0.032438     0.035356      0.035541     0.031499
+a_before_lsb       0.21507      0.21623       0.21639      0.21414
+a_end              0.22191      0.223         0.22316      0.22099
+b_before_msb       0.76324      0.75912       0.75931      0.76236
+b_before_lsb       0.58056      0.57818       0.57839      0.57966
+b_end              0.57372      0.57141       0.57162      0.57282
+a_vcm_settled      1.815e-07    1.8167e-07    1.8309e-07   1.7933e-07
+b_vcm_settled      4.3137e-07   4.3161e-07    4.3291e-07   4.2929e-07
+a_ref_settled      2.1028e-07   2.0888e-07    2.0984e-07   2.0932e-07
+b_ref_settled      4.5942e-07   4.5831e-07    4.591e-07    4.5818e-07
+a_early            0.21507      0.21623       0.21639      0.21414
+b_early            0.58056      0.57818       0.57839      0.57966
+a_vg_low           1.7857e-07   1.7872e-07    1.7935e-07   1.777e-07
+a_vcm_close        1.8073e-07   1.8135e-07    1.825e-07    1.7911e-07
+b_vg_low           4.2858e-07   4.2875e-07    4.2936e-07   4.2771e-07
+b_vcm_close        4.3073e-07   4.3135e-07    4.325e-07    4.2911e-07
+a_vcm_open         2.0781e-07   2.0774e-07    2.0782e-07   2.0769e-07
+a_ref_close        2.0822e-07   2.0798e-07    2.0821e-07   2.0785e-07
+b_vcm_open         4.5779e-07   4.5772e-07    4.578e-07    4.5768e-07
+b_ref_close        4.5827e-07   4.5801e-07    4.5826e-07   4.5786e-07
+release_ref_open   2.7027e-07   2.702e-07     2.7027e-07   2.7015e-07
+release_vcm_close  2.7058e-07   2.7038e-07    2.7058e-07   2.7027e-07
+idd_track          -2.8825e-09  -3.2845e-07   -1.2752e-08  -1.2552e-08
+ref_settle_ns      2.7336       1.3307        2.287        1.7685
+ref_drift_lsb      0            0.00047318    0            0
+vcm_settle_ns      5.2038       5.3728        6.7914       3.0252
+bbm_sample_ns      2.1519       2.6034        3.1453       1.3998
+bbm_ref_ns         0.4061       0.2427        0.3913       0.1619
+bbm_release_ns     0.3142       0.1887        0.3111       0.12
+idd_static_ua      0.0028825    0.32845       0.012752     0.012552
 =================  ===========  ============  ===========  ===========
 
 comparator_offset
