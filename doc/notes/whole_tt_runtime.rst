@@ -50,3 +50,14 @@ settings already halve it against the defaults:
 The next saving is in the circuit: each ``dac_driver`` has 52 transistors,
 and a driver that shares the sampling-done delay between units would save
 about a third of the analog devices.
+
+After the shared driver logic
+-----------------------------
+
+With the drivers sharing their sampling logic (791 analog transistors, see
+the design note "DAC drivers with shared sampling logic") and the drawn
+array extracted, the clean-clone run of ``.ci/run`` on 2026-12-24 took
+852 s for ``whole_tt`` (5825 timepoints, 26815 iterations) and 258 to 284 s
+for each corner of ``whole`` (14349 to 14543 timepoints, 49139 to 52656
+iterations). The whole of ``.ci/run`` took 1030 s on 8 cores. That run was
+made on the tree just before this paragraph was added.
