@@ -34,7 +34,7 @@ def read_gains(text):
 def report(gains):
     msb = [gains[line] for line in MSB]
     lsb = [gains[line] for line in LSB]
-    code = sum(lsb) / 31
+    code = linearity.lsb_code(lsb)
     for line in LINES:
         print(f"weight_{line}_codes = {gains[line] / code:.5f}")
 

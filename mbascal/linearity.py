@@ -59,11 +59,15 @@ def normalise(msb, sample, lsb):
     return msb * scale, lsb * scale
 
 
+def lsb_code(lsb):
+    """Weight of one LSB-array code: the array's total over 31."""
+    return _five(lsb, "lsb").sum() / 31
+
+
 def step_w(msb, lsb):
     """Step of MSB1 in LSB-array codes as the calibration reads it: 16 + (MSB1 - LSB16) / code."""
     msb, lsb = _five(msb, "msb"), _five(lsb, "lsb")
-    code = lsb.sum() / 31
-    return 16 + (msb[4] - lsb[0]) / code
+    return 16 + (msb[4] - lsb[0]) / lsb_code(lsb)
 
 
 def sar_codes(inputs, msb, lsb, alpha):

@@ -145,5 +145,5 @@ def bridge(netlist_text, header_text, cell="cdac"):
     weights = {line: weight(line) for line in ports[2:14]}
     step = linearity.step_w([weights[line] for line in msb_bottoms], [weights[line] for line in lsb_bottoms])
     return {"ca": attenuation, "topl": total_topl - attenuation, "top": total_top - attenuation,
-            "msb": msb, "lsb": lsb, "unit": sum(lsb) / 31, "weights": weights,
+            "msb": msb, "lsb": lsb, "unit": linearity.lsb_code(lsb), "weights": weights,
             "w": step, "alpha": 32 / step}
