@@ -1,24 +1,25 @@
 `timescale 1ps/1ps
 
 module sar_sequencer_cosim (
-    input  wire [14:0] inputs,     // CLK RST_N CAL_EN ALPHA_IN DEC
+    input  wire [20:0] inputs,     // CLK RST_N CAL_EN ALPHA_IN OFFSET_IN DEC
     output wire [22:0] control,    // SAMPLE TOPRST CLKC UP_M DN_M UP_L DN_L
-    output wire [22:0] result      // DOUT DOUT_VALID CAL_DONE ALPHA_OUT
+    output wire [28:0] result      // DOUT DOUT_VALID CAL_DONE ALPHA_OUT OFFSET_OUT
 );
 
   // The Icarus shim of d_cosim carries at most 32 bits a port, so the
   // outputs are split in two vectors. The first node in the SPICE list is
   // the vector's MSB.
-  wire        CLK = inputs[14];
+  wire        CLK = inputs[20];
   wire        DEC = inputs[0];
   wire [9:0]  DOUT;
   wire        DOUT_VALID;
 
   sar_sequencer sequencer (
       .CLK       (CLK),
-      .RST_N     (inputs[13]),
-      .CAL_EN    (inputs[12]),
-      .ALPHA_IN  (inputs[11:1]),
+      .RST_N     (inputs[19]),
+      .CAL_EN    (inputs[18]),
+      .ALPHA_IN  (inputs[17:7]),
+      .OFFSET_IN (inputs[6:1]),
       .DEC       (DEC),
       .SAMPLE    (control[22]),
       .TOPRST    (control[21]),
@@ -29,12 +30,13 @@ module sar_sequencer_cosim (
       .DN_L      (control[4:0]),
       .DOUT      (DOUT),
       .DOUT_VALID(DOUT_VALID),
-      .CAL_DONE  (result[11]),
-      .ALPHA_OUT (result[10:0])
+      .CAL_DONE  (result[17]),
+      .ALPHA_OUT (result[16:6]),
+      .OFFSET_OUT(result[5:0])
   );
 
-  assign result[22:13] = DOUT;
-  assign result[12]    = DOUT_VALID;
+  assign result[28:19] = DOUT;
+  assign result[18]    = DOUT_VALID;
 
   // WORD LOG
   integer words;

@@ -9,11 +9,13 @@ module sar_sequencer_tb;
   logic        RST_N = 1'b0;
   logic        CAL_EN = 1'b0;
   logic [10:0] ALPHA_IN = 11'd1024;
+  logic [5:0]  OFFSET_IN = 6'd0;
   logic        DEC = 1'b0;
   logic        SAMPLE, TOPRST, CLKC, DOUT_VALID, CAL_DONE;
   logic [4:0]  UP_M, DN_M, UP_L, DN_L;
   logic [9:0]  DOUT;
   logic [10:0] ALPHA_OUT;
+  logic [5:0]  OFFSET_OUT;
 
   sar_sequencer dut (.*);
 

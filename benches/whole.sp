@@ -36,11 +36,21 @@ valpha2 ALPHA_IN_2 0 {vdd*alpha_bit_2}
 valpha1 ALPHA_IN_1 0 {vdd*alpha_bit_1}
 valpha0 ALPHA_IN_0 0 {vdd*alpha_bit_0}
 
+* OFFSET_IN
+voffset5 OFFSET_IN_5 0 {vdd*offset_bit_5}
+voffset4 OFFSET_IN_4 0 {vdd*offset_bit_4}
+voffset3 OFFSET_IN_3 0 {vdd*offset_bit_3}
+voffset2 OFFSET_IN_2 0 {vdd*offset_bit_2}
+voffset1 OFFSET_IN_1 0 {vdd*offset_bit_1}
+voffset0 OFFSET_IN_0 0 {vdd*offset_bit_0}
+
 * MACRO
 xcore VDD 0 VREFP VCM VREFN INP INN CLK RST_N CAL_EN
 + ALPHA_IN_10 ALPHA_IN_9 ALPHA_IN_8 ALPHA_IN_7 ALPHA_IN_6 ALPHA_IN_5 ALPHA_IN_4 ALPHA_IN_3 ALPHA_IN_2 ALPHA_IN_1 ALPHA_IN_0
++ OFFSET_IN_5 OFFSET_IN_4 OFFSET_IN_3 OFFSET_IN_2 OFFSET_IN_1 OFFSET_IN_0
 + DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0 DOUT_VALID
-+ CAL_DONE ALPHA_OUT_10 ALPHA_OUT_9 ALPHA_OUT_8 ALPHA_OUT_7 ALPHA_OUT_6 ALPHA_OUT_5 ALPHA_OUT_4 ALPHA_OUT_3 ALPHA_OUT_2 ALPHA_OUT_1 ALPHA_OUT_0 mbascal_core
++ CAL_DONE ALPHA_OUT_10 ALPHA_OUT_9 ALPHA_OUT_8 ALPHA_OUT_7 ALPHA_OUT_6 ALPHA_OUT_5 ALPHA_OUT_4 ALPHA_OUT_3 ALPHA_OUT_2 ALPHA_OUT_1 ALPHA_OUT_0
++ OFFSET_OUT_5 OFFSET_OUT_4 OFFSET_OUT_3 OFFSET_OUT_2 OFFSET_OUT_1 OFFSET_OUT_0 mbascal_core
 
 * OUTPUT LOADS, ONE GATE AND ITS WIRE EACH
 xload_dout9 DOUT_9 0 cparasitic c=10f
@@ -66,6 +76,12 @@ xload_alpha3 ALPHA_OUT_3 0 cparasitic c=10f
 xload_alpha2 ALPHA_OUT_2 0 cparasitic c=10f
 xload_alpha1 ALPHA_OUT_1 0 cparasitic c=10f
 xload_alpha0 ALPHA_OUT_0 0 cparasitic c=10f
+xload_offset5 OFFSET_OUT_5 0 cparasitic c=10f
+xload_offset4 OFFSET_OUT_4 0 cparasitic c=10f
+xload_offset3 OFFSET_OUT_3 0 cparasitic c=10f
+xload_offset2 OFFSET_OUT_2 0 cparasitic c=10f
+xload_offset1 OFFSET_OUT_1 0 cparasitic c=10f
+xload_offset0 OFFSET_OUT_0 0 cparasitic c=10f
 
 * XSPICE drops trtol to 1 by default, which doubles the run time here. KLU
 * gives the same timepoints and iterations as the default solver, faster.

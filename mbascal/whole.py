@@ -68,6 +68,7 @@ def deck(folder, view, values, stop, alpha, start):
         f".param t_release={RELEASE:.6e} t_stop={stop:.6e}",
     ]
     lines += [f".param alpha_bit_{k}={(word >> k) & 1}" for k in range(10, -1, -1)]
+    lines += [f".param offset_bit_{k}=0" for k in range(5, -1, -1)]
     lines.append(input_source(values))
     lines.append(f".tran 1n {stop:.6e}" + (" uic" if start == "zero" else ""))
     body = (ROOT / "benches/whole.sp").read_text().split("\n", 1)[1]

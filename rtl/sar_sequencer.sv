@@ -4,6 +4,7 @@ module sar_sequencer (
     input  logic        RST_N,
     input  logic        CAL_EN,      // no calibration engine yet, unused
     input  logic [10:0] ALPHA_IN,    // unsigned, 1.0 = 1024
+    input  logic [5:0]  OFFSET_IN,   // signed preset code P
     input  logic        DEC,         // 1 when the residue is positive
     output logic        SAMPLE,
     output logic        TOPRST,
@@ -15,7 +16,8 @@ module sar_sequencer (
     output logic [9:0]  DOUT,        // offset binary
     output logic        DOUT_VALID,
     output logic        CAL_DONE,
-    output logic [10:0] ALPHA_OUT
+    output logic [10:0] ALPHA_OUT,
+    output logic [5:0]  OFFSET_OUT
 );
 
   // RESET SYNCHRONISER
@@ -128,8 +130,9 @@ module sar_sequencer (
 
   // CALIBRATION PORTS
   // There is no calibration engine yet, so ALPHA_IN is always used, CAL_DONE
-  // stays low and ALPHA_OUT shows the alpha in use.
-  assign CAL_DONE  = 1'b0;
-  assign ALPHA_OUT = ALPHA_IN;
+  // stays low, ALPHA_OUT shows the alpha in use and OFFSET_IN is not preset.
+  assign CAL_DONE   = 1'b0;
+  assign ALPHA_OUT  = ALPHA_IN;
+  assign OFFSET_OUT = OFFSET_IN;
 
 endmodule

@@ -14,7 +14,7 @@ yosys opt_clean -purge
 
 # CONSTANTS AND FEEDTHROUGHS
 # A SPICE subcircuit can't tie two ports together, so ALPHA_OUT gets buffers.
-yosys insbuf -buf sg13g2_buf_1 A X w:ALPHA_OUT
+yosys insbuf -buf sg13g2_buf_1 A X w:ALPHA_OUT w:OFFSET_OUT
 yosys hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
 yosys opt_clean -purge
 yosys check -assert

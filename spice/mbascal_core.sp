@@ -1,16 +1,20 @@
 .subckt mbascal_core VDD VSS VREFP VCM VREFN INP INN CLK RST_N CAL_EN
 + ALPHA_IN_10 ALPHA_IN_9 ALPHA_IN_8 ALPHA_IN_7 ALPHA_IN_6 ALPHA_IN_5 ALPHA_IN_4 ALPHA_IN_3 ALPHA_IN_2 ALPHA_IN_1 ALPHA_IN_0
++ OFFSET_IN_5 OFFSET_IN_4 OFFSET_IN_3 OFFSET_IN_2 OFFSET_IN_1 OFFSET_IN_0
 + DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0 DOUT_VALID
 + CAL_DONE ALPHA_OUT_10 ALPHA_OUT_9 ALPHA_OUT_8 ALPHA_OUT_7 ALPHA_OUT_6 ALPHA_OUT_5 ALPHA_OUT_4 ALPHA_OUT_3 ALPHA_OUT_2 ALPHA_OUT_1 ALPHA_OUT_0
++ OFFSET_OUT_5 OFFSET_OUT_4 OFFSET_OUT_3 OFFSET_OUT_2 OFFSET_OUT_1 OFFSET_OUT_0
 
 * SEQUENCER
 xseq CLK RST_N CAL_EN
 + ALPHA_IN_10 ALPHA_IN_9 ALPHA_IN_8 ALPHA_IN_7 ALPHA_IN_6 ALPHA_IN_5 ALPHA_IN_4 ALPHA_IN_3 ALPHA_IN_2 ALPHA_IN_1 ALPHA_IN_0
++ OFFSET_IN_5 OFFSET_IN_4 OFFSET_IN_3 OFFSET_IN_2 OFFSET_IN_1 OFFSET_IN_0
 + DEC SAMPLE_Q TOPRST_Q CLKC_Q
 + UP_M_Q_4 UP_M_Q_3 UP_M_Q_2 UP_M_Q_1 UP_M_Q_0 DN_M_Q_4 DN_M_Q_3 DN_M_Q_2 DN_M_Q_1 DN_M_Q_0
 + UP_L_Q_4 UP_L_Q_3 UP_L_Q_2 UP_L_Q_1 UP_L_Q_0 DN_L_Q_4 DN_L_Q_3 DN_L_Q_2 DN_L_Q_1 DN_L_Q_0
 + DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0 DOUT_VALID CAL_DONE
 + ALPHA_OUT_10 ALPHA_OUT_9 ALPHA_OUT_8 ALPHA_OUT_7 ALPHA_OUT_6 ALPHA_OUT_5 ALPHA_OUT_4 ALPHA_OUT_3 ALPHA_OUT_2 ALPHA_OUT_1 ALPHA_OUT_0
++ OFFSET_OUT_5 OFFSET_OUT_4 OFFSET_OUT_3 OFFSET_OUT_2 OFFSET_OUT_1 OFFSET_OUT_0
 + VDD VSS sar_sequencer
 
 * LOGIC TO ANALOG BUFFERS
