@@ -21,7 +21,7 @@ vclk CLK_S 0 pulse(0 {vdd} 15.625n 100p 100p 15.525n 31.25n)
 rclk CLK_S CLK 50
 vrst RST_S 0 pwl(0 0 {t_release} 0 {t_release+100p} {vdd})
 rrst RST_S RST_N 50
-vcal CAL_EN 0 0
+vcal CAL_EN 0 {vdd*cal_en}
 
 * ALPHA_IN
 valpha10 ALPHA_IN_10 0 {vdd*alpha_bit_10}
@@ -87,9 +87,9 @@ xload_offset0 OFFSET_OUT_0 0 cparasitic c=10f
 * gives the same timepoints and iterations as the default solver, faster.
 .option xtrtol=7 klu
 .control
-save v(INP) v(INN) v(DOUT_VALID) v(DOUT_9) v(DOUT_8) v(DOUT_7) v(DOUT_6) v(DOUT_5) v(DOUT_4) v(DOUT_3) v(DOUT_2) v(DOUT_1) v(DOUT_0) v(xcore.TOPRST) v(xcore.SAMPLE) i(vdd)
+save v(INP) v(INN) v(DOUT_VALID) v(DOUT_9) v(DOUT_8) v(DOUT_7) v(DOUT_6) v(DOUT_5) v(DOUT_4) v(DOUT_3) v(DOUT_2) v(DOUT_1) v(DOUT_0) v(xcore.TOPRST) v(xcore.SAMPLE) i(vdd) v(CAL_DONE) v(ALPHA_OUT_10) v(ALPHA_OUT_9) v(ALPHA_OUT_8) v(ALPHA_OUT_7) v(ALPHA_OUT_6) v(ALPHA_OUT_5) v(ALPHA_OUT_4) v(ALPHA_OUT_3) v(ALPHA_OUT_2) v(ALPHA_OUT_1) v(ALPHA_OUT_0) v(OFFSET_OUT_5) v(OFFSET_OUT_4) v(OFFSET_OUT_3) v(OFFSET_OUT_2) v(OFFSET_OUT_1) v(OFFSET_OUT_0)
 run
 rusage all
-wrdata whole.txt v(INP) v(INN) v(DOUT_VALID) v(DOUT_9) v(DOUT_8) v(DOUT_7) v(DOUT_6) v(DOUT_5) v(DOUT_4) v(DOUT_3) v(DOUT_2) v(DOUT_1) v(DOUT_0) v(xcore.TOPRST) v(xcore.SAMPLE) i(vdd)
+wrdata whole.txt v(INP) v(INN) v(DOUT_VALID) v(DOUT_9) v(DOUT_8) v(DOUT_7) v(DOUT_6) v(DOUT_5) v(DOUT_4) v(DOUT_3) v(DOUT_2) v(DOUT_1) v(DOUT_0) v(xcore.TOPRST) v(xcore.SAMPLE) i(vdd) v(CAL_DONE) v(ALPHA_OUT_10) v(ALPHA_OUT_9) v(ALPHA_OUT_8) v(ALPHA_OUT_7) v(ALPHA_OUT_6) v(ALPHA_OUT_5) v(ALPHA_OUT_4) v(ALPHA_OUT_3) v(ALPHA_OUT_2) v(ALPHA_OUT_1) v(ALPHA_OUT_0) v(OFFSET_OUT_5) v(OFFSET_OUT_4) v(OFFSET_OUT_3) v(OFFSET_OUT_2) v(OFFSET_OUT_1) v(OFFSET_OUT_0)
 .endc
 .end

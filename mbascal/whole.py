@@ -16,7 +16,12 @@ RELEASE = 50e-9               # RST_N rises between clock edges
 FIRST_FRAME = 109.375e-9      # cycle 0 of the first frame, the second rising CLK edge after the release
 STEP_CYCLE = 8                # inputs change while the previous frame converts
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SIGNALS = ["inp", "inn", "valid"] + [f"dout{k}" for k in range(9, -1, -1)] + ["toprst", "sample", "idd"]
+HOLD_OFF_FRAMES = 4           # 64 cycles after the release, with CAL_EN high
+CAL_FRAMES = 8                # four pairs when none is repeated
+DOUT_BITS = [f"dout{k}" for k in range(9, -1, -1)]
+ALPHA_BITS = [f"alpha{k}" for k in range(10, -1, -1)]
+OFFSET_BITS = [f"offset{k}" for k in range(5, -1, -1)]
+SIGNALS = ["inp", "inn", "valid"] + DOUT_BITS + ["toprst", "sample", "idd", "cal_done"] + ALPHA_BITS + OFFSET_BITS
 VIEWS = {
     "cosim": "benches/sar_sequencer_cosim.sp",
     "cells": "build/rtl/sar_sequencer.spice",
@@ -30,11 +35,11 @@ def inputs(count, span=0.75):
     return [-span + 2 * span * k / (count - 1) for k in range(count)]
 
 
-def input_source(values):
-    """PWL source of the differential input, one value a frame."""
+def input_source(values, first=0):
+    """PWL source of the differential input, value k in frame first + k."""
     points = [(0.0, values[0])]
     for k, value in enumerate(values[1:], 1):
-        change = FIRST_FRAME + (k - 1) * FRAME + STEP_CYCLE * CYCLE
+        change = FIRST_FRAME + (first + k - 1) * FRAME + STEP_CYCLE * CYCLE
         points += [(change, values[k - 1]), (change + 1e-9, value)]
     return "vsig SIG 0 pwl(" + " ".join(f"{t:.6e} {v:.6f}" for t, v in points) + ")"
 
@@ -55,7 +60,7 @@ def sequencer_view(view, folder):
     return target
 
 
-def deck(folder, view, values, stop, alpha, start):
+def deck(folder, view, values, stop, alpha, start, calibrate=False, first=0):
     """The run deck: corner, cells, sequencer, core, parameters and the bench text."""
     word = codes.alpha_word(alpha)
     lines = [
@@ -69,7 +74,8 @@ def deck(folder, view, values, stop, alpha, start):
     ]
     lines += [f".param alpha_bit_{k}={(word >> k) & 1}" for k in range(10, -1, -1)]
     lines += [f".param offset_bit_{k}=0" for k in range(5, -1, -1)]
-    lines.append(input_source(values))
+    lines.append(f".param cal_en={int(calibrate)}")
+    lines.append(input_source(values, first))
     lines.append(f".tran 1n {stop:.6e}" + (" uic" if start == "zero" else ""))
     body = (ROOT / "benches/whole.sp").read_text().split("\n", 1)[1]
     path = folder / "whole_run.sp"
@@ -100,19 +106,56 @@ def cpu_record(log):
     return record
 
 
-def measure(path, count, threshold, current, settle=0):
-    """Codes paired with the input at each sampling instant, and the supply current.
+def sampling_instants(times, columns, threshold):
+    """TOPRST openings of input frames; a calibration frame opens TOPRST but keeps SAMPLE low."""
+    falls = waves.crossings(times, columns["sample"], threshold, rising=False)
+    return [t for t in waves.crossings(times, columns["toprst"], threshold, rising=False)
+            if any(0 < fall - t < CYCLE for fall in falls)]
 
-    The first `settle` frames after reset are converted but not judged."""
+
+def calibration(times, columns, threshold):
+    """Calibration frames converted before CAL_DONE rose, and the words held at the end."""
+    rises = waves.crossings(times, columns["cal_done"], threshold, rising=True)
+    if not rises or columns["cal_done"][-1] < threshold:
+        raise ValueError("CAL_DONE never rose, or fell again")
+    done = rises[-1]
+    inputs = sampling_instants(times, columns, threshold)
+    frames = [t for t in waves.crossings(times, columns["toprst"], threshold, rising=False)
+              if t < done and t not in inputs]
+
+    def held(bits):
+        word = 0
+        for name in bits:
+            word = 2 * word + (1 if columns[name][-1] > threshold else 0)
+        return word
+
+    offset = held(OFFSET_BITS)
+    return {"frames": len(frames), "done_s": done, "alpha_word": held(ALPHA_BITS),
+            "preset": offset - 64 if offset >= 32 else offset}
+
+
+def measure(path, count, threshold, current, settle=0):
+    """Codes paired with the input at their own sampling instant, and the supply current.
+
+    Each word belongs to the last input frame sampled at least half a frame
+    before it, so a dropped word or a calibration ahead of the inputs shifts
+    nothing. The first `settle` words are converted but not judged."""
     times, columns = waves.read(path, SIGNALS)
-    found = waves.words(times, columns, [f"dout{k}" for k in range(9, -1, -1)], "valid", threshold)
-    instants = [t for t in waves.crossings(times, columns["toprst"], threshold, rising=False)
-                if t > FIRST_FRAME]
-    if len(found) < settle + count or len(instants) < settle + count:
-        raise ValueError(f"{len(found)} words and {len(instants)} samples for {settle} + {count} frames")
-    sampled = [waves.at(times, columns["inp"], t) - waves.at(times, columns["inn"], t)
-               for t in instants[settle:settle + count]]
-    result = {"codes": [word for _, word in found[settle:settle + count]], "inputs": sampled}
+    found = waves.words(times, columns, DOUT_BITS, "valid", threshold)
+    instants = sampling_instants(times, columns, threshold)
+    if len(found) < settle + count:
+        raise ValueError(f"{len(found)} words for {settle} + {count} frames")
+    codes, sampled, frames = [], [], []
+    for when, word in found[settle:settle + count]:
+        before = [t for t in instants if t < when - FRAME / 2]
+        if not before:
+            raise ValueError(f"word at {when} has no sampling instant before it")
+        frames.append(before[-1])
+        codes.append(word)
+        sampled.append(waves.at(times, columns["inp"], before[-1]) - waves.at(times, columns["inn"], before[-1]))
+    if len(set(frames)) != len(frames):
+        raise ValueError("two words for one sampling instant")
+    result = {"codes": codes, "inputs": sampled, "data": (times, columns)}
     if current:
         starts = [t for t in waves.crossings(times, columns["sample"], threshold, rising=True)
                   if t > FIRST_FRAME - CYCLE / 2]
@@ -124,14 +167,28 @@ def measure(path, count, threshold, current, settle=0):
     return result
 
 
+def agreement(folder, result, held):
+    """The model on the inputs that the transistors sampled, at this corner and without noise."""
+    from mbascal import model
+
+    codes_model, alpha, preset = model.agreement(result["inputs"], folder / "model")
+    for k, (transistors, modelled) in enumerate(zip(result["codes"], codes_model)):
+        print(f"# model input {k}: code {modelled}, transistors {transistors}")
+    print(f"model_alpha = {alpha:.4f}")
+    print(f"model_offset = {preset}")
+    print(f"agree_lsb = {max(abs(a - b) for a, b in zip(result['codes'], codes_model))}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sequencer", choices=sorted(VIEWS), required=True)
     parser.add_argument("--inputs", type=int, default=8)
-    parser.add_argument("--frames", type=float, required=True, help="frames simulated after reset")
+    parser.add_argument("--frames", type=float, help="frames simulated after reset; by default enough for every word")
     parser.add_argument("--settle", type=int, default=0, help="frames converted before the judged ones")
     parser.add_argument("--start", choices=["op", "zero"], default="op",
                         help="from the operating point, or from zero with the supplies up")
+    parser.add_argument("--calibrate", action="store_true",
+                        help="CAL_EN high: hold-off and calibration ahead of the inputs, then the model on the same inputs")
     parser.add_argument("--current", action="store_true", help="average supply current over two judged frames")
     args = parser.parse_args(argv)
 
@@ -142,9 +199,13 @@ def main(argv=None):
     print(f"step_w = {dac['w']:.4f}")
     print(f"alpha = {codes.alpha_word(dac['alpha']) / 1024:.4f}")
 
+    # The first input frame after a calibration carries the division, so its word is dropped.
     values = inputs(args.inputs)
-    stop = FIRST_FRAME + args.frames * FRAME
-    log = simulate(deck(folder, args.sequencer, [values[0]] * args.settle + values, stop, dac["alpha"], args.start))
+    first = HOLD_OFF_FRAMES + CAL_FRAMES + 1 if args.calibrate else 0
+    stimulus = [values[0]] * args.settle + values
+    frames = args.frames or first + len(stimulus) + 1.2
+    stop = FIRST_FRAME + frames * FRAME
+    log = simulate(deck(folder, args.sequencer, stimulus, stop, dac["alpha"], args.start, args.calibrate, first))
     for key, value in cpu_record(log).items():
         print(f"{key} = {value:g}")
 
@@ -155,6 +216,16 @@ def main(argv=None):
     print(f"error_lsb = {max(abs(e) for e in errors)}")
     if args.current:
         print(f"idd_ua = {result['idd'] * 1e6:.2f}")
+    if args.calibrate:
+        held = calibration(*result["data"], vdd / 2)
+        measured_w = 32 * 1024 / held["alpha_word"]
+        print(f"cal_done_us = {held['done_s'] * 1e6:.3f}")
+        print(f"alpha_out = {held['alpha_word'] / 1024:.4f}")
+        print(f"offset_out = {held['preset']}")
+        print(f"measured_w = {measured_w:.4f}")
+        print(f"cal_conversions = {held['frames']}")
+        print(f"step_error_codes = {abs(measured_w - dac['w']):.4f}")
+        agreement(folder, result, held)
     return 0
 
 

@@ -5,30 +5,34 @@ from mbascal import whole
 VDD = 1.2
 
 
-def record(tmp_path, words, inputs, idd):
-    """A wrdata file with three frames: sampling instants, valid pulses and a supply current."""
+def record(tmp_path, kinds, words, inputs, idd, done_frame=None, alpha=1229, offset=0):
+    """A wrdata file of whole frames: 'cal' frames open TOPRST with SAMPLE low,
+    'input' frames sample; words[k] is put out after frame k (None drops it)."""
     frame, cycle = whole.FRAME, whole.CYCLE
     start = whole.FIRST_FRAME
-    events = sorted({0.0, 3 * frame + start + cycle}
-                    | {start + k * frame + d for k in range(3) for d in (0, 0.1e-9, 4.5 * cycle, 4.5 * cycle + 0.1e-9)}
-                    | {start + (k + 1) * frame + cycle + d for k in range(len(words)) for d in (0, 0.1e-9, cycle, cycle + 0.1e-9)})
+    count = len(kinds)
+    offsets = (0, 0.1e-9, cycle, cycle + 0.1e-9, 2 * cycle, 2 * cycle + 0.1e-9, 4.5 * cycle, 4.5 * cycle + 0.1e-9,
+               5 * cycle, 5 * cycle + 0.1e-9, 12 * cycle, 12 * cycle + 0.1e-9)
+    steps = [(0.0, -1, 0.0)] + [(start + k * frame + d, k, d) for k in range(count + 1) for d in offsets]
 
     def level(high):
         return VDD if high else 0.0
 
     rows = []
-    for t in events:
-        frame_index = int((t - start) // frame) if t >= start else -1
-        phase = t - start - frame_index * frame
-        sample = frame_index >= 0 and 0.1e-9 <= phase <= 5 * cycle
-        toprst = frame_index >= 0 and 0.1e-9 <= phase <= 4.5 * cycle
-        word_index = frame_index - 1
-        valid = 0 <= word_index < len(words) and cycle + 0.1e-9 <= phase <= 2 * cycle
-        word = words[min(max(word_index, 0), len(words) - 1)]
-        vin = inputs[min(max(frame_index, 0), len(inputs) - 1)]
+    for t, index, phase in steps:
+        kind = kinds[index] if 0 <= index < count else "idle"
+        sample = kind == "input" and 0 < phase <= 5 * cycle
+        toprst = kind in ("input", "cal") and 0 < phase <= 4.5 * cycle
+        previous = index - 1
+        word = words[previous] if 0 <= previous < len(words) else None
+        valid = word is not None and cycle < phase <= 2 * cycle
+        vin = inputs[min(max(index, 0), len(inputs) - 1)]
+        done = done_frame is not None and (index, phase) > (done_frame, 12 * cycle)
         values = [0.4 + vin / 2, 0.4 - vin / 2, level(valid)]
-        values += [level((word >> k) & 1) for k in range(9, -1, -1)]
-        values += [level(toprst), level(sample), -idd]
+        values += [level(((word or 0) >> k) & 1) for k in range(9, -1, -1)]
+        values += [level(toprst), level(sample), -idd, level(done)]
+        values += [level(done and (alpha >> k) & 1) for k in range(10, -1, -1)]
+        values += [level(done and ((offset % 64) >> k) & 1) for k in range(5, -1, -1)]
         rows.append(" ".join(f"{t:.9e} {v:.6f}" for v in values))
     path = tmp_path / "whole.txt"
     path.write_text("\n".join(rows) + "\n")
@@ -41,8 +45,14 @@ def test_inputs_span_full_scale():
     assert values[1] - values[0] == pytest.approx(1.5 / 7)
 
 
+def test_input_source_steps_in_its_frame():
+    line = whole.input_source([0.1, -0.2], first=3)
+    change = whole.FIRST_FRAME + 3 * whole.FRAME + whole.STEP_CYCLE * whole.CYCLE
+    assert f"{change:.6e} 0.100000" in line and f"{change + 1e-9:.6e} -0.200000" in line
+
+
 def test_measure_pairs_words_with_samples(tmp_path):
-    path = record(tmp_path, [32, 991], [-0.75, 0.749], 250e-6)
+    path = record(tmp_path, ["input"] * 3, [32, 991], [-0.75, 0.749, 0.749], 250e-6)
     result = whole.measure(path, 2, VDD / 2, current=True, settle=0)
     assert result["codes"] == [32, 991]
     assert result["inputs"] == [pytest.approx(-0.75), pytest.approx(0.749)]
@@ -50,13 +60,34 @@ def test_measure_pairs_words_with_samples(tmp_path):
 
 
 def test_measure_skips_settling_frame(tmp_path):
-    path = record(tmp_path, [40, 32, 991], [-0.74, -0.75, 0.749], 250e-6)
+    path = record(tmp_path, ["input"] * 4, [40, 32, 991], [-0.74, -0.75, 0.749, 0.749], 250e-6)
     result = whole.measure(path, 2, VDD / 2, current=True, settle=1)
     assert result["codes"] == [32, 991]
     assert result["inputs"] == [pytest.approx(-0.75), pytest.approx(0.749)]
 
 
 def test_measure_needs_every_word(tmp_path):
-    path = record(tmp_path, [32], [-0.75, 0.75], 250e-6)
+    path = record(tmp_path, ["input"] * 3, [32], [-0.75, 0.75, 0.75], 250e-6)
     with pytest.raises(ValueError):
         whole.measure(path, 2, VDD / 2, current=False)
+
+
+def test_calibration_frames_and_dropped_word(tmp_path):
+    kinds = ["idle"] * 2 + ["cal"] * 4 + ["input"] * 4
+    words = [None] * 6 + [None, 100, 900]
+    inputs = [0.0] * 7 + [-0.6, 0.6, 0.6]
+    path = record(tmp_path, kinds, words, inputs, 250e-6, done_frame=6, alpha=1227, offset=-5)
+    result = whole.measure(path, 2, VDD / 2, current=False)
+    assert result["codes"] == [100, 900]
+    assert result["inputs"] == [pytest.approx(-0.6), pytest.approx(0.6)]
+    held = whole.calibration(*result["data"], VDD / 2)
+    assert held == {"frames": 4, "done_s": pytest.approx(whole.FIRST_FRAME + 6 * whole.FRAME + 12 * whole.CYCLE, abs=0.1e-9),
+                    "alpha_word": 1227, "preset": -5}
+
+
+def test_calibration_without_cal_done_fails(tmp_path):
+    kinds = ["cal"] * 4 + ["input"] * 2
+    path = record(tmp_path, kinds, [None] * 5, [0.0] * 6, 250e-6)
+    result = whole.measure(path, 0, VDD / 2, current=False)
+    with pytest.raises(ValueError):
+        whole.calibration(*result["data"], VDD / 2)
