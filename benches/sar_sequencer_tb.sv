@@ -213,6 +213,271 @@ module sar_sequencer_tb;
       fail("outputs not at their reset values within 1 ns of RST_N falling");
   endtask
 
+  // ANALOG STAND-IN
+  // The residue in half output LSBs is the input held when TOPRST opens,
+  // minus the DAC's move since then, plus the comparator offset. An MSB unit
+  // weighs 32, an LSB-array code 32 / w, and UP lowers the residue. The
+  // offset is given in LSB-array codes; one code is 25 mV / w at the input
+  // (0.93 mV at w = 26.8), and that input-referred figure is what is used.
+  real lsb_width = 32.0;
+  real offset_codes = 0.0;
+  real held_input, held_level;
+  real frame_input;
+  int  stuck_dec = -1;       // 0 or 1 holds DEC there
+
+  function automatic real stand_in_level();
+    real level = 0.0;
+    for (int j = 0; j < 5; j++) begin
+      level += 32.0 * (16 >> j) * ((UP_M[4 - j] ? 1.0 : 0.0) - (DN_M[4 - j] ? 1.0 : 0.0));
+      level += (32.0 / lsb_width) * (16 >> j) * ((UP_L[4 - j] ? 1.0 : 0.0) - (DN_L[4 - j] ? 1.0 : 0.0));
+    end
+    return level;
+  endfunction
+
+  always @(negedge TOPRST) begin
+    held_level = stand_in_level();
+    held_input = SAMPLE ? frame_input : 0.0;
+  end
+
+  function automatic logic stand_in_decision();
+    real residue;
+    if (stuck_dec >= 0) return stuck_dec[0];
+    residue = held_input - (stand_in_level() - held_level) + offset_codes * 32.0 / lsb_width;
+    return residue > 0.0;
+  endfunction
+
+  // REFERENCE CALIBRATION
+  // Twice the code c that the LSB array finds for a residue r in codes.
+  function automatic int twice_code(input real residue);
+    int twice = 0;
+    for (int weight = 16; weight >= 1; weight /= 2) begin
+      int s = residue > 0.0 ? 1 : -1;
+      twice += 2 * weight * s;
+      residue -= weight * s;
+    end
+    return twice + (residue > 0.0 ? 1 : -1);
+  endfunction
+
+  int expect_alpha, expect_preset;
+  real expect_offset;
+
+  task automatic expect_calibration(input real width, input real offset);
+    int code_a, code_b, total, sixteen_w, eight_w;
+    real size;
+    code_a = twice_code(16.0 - width + offset);
+    code_b = twice_code(width - 16.0 + offset);
+    total = 4 * (code_b - code_a);
+    sixteen_w = 256 + total;
+    eight_w = sixteen_w / 2;
+    expect_alpha = (262144 + eight_w / 2) / eight_w;
+    expect_offset = 4.0 * (code_a + code_b) / 16.0;
+    size = $ceil($abs(expect_offset) - 0.5);
+    expect_preset = expect_offset < 0.0 ? -int'(size) : int'(size);
+  endtask
+
+  // RUN WITH THE STAND-IN
+  // The schedule names each frame from the release: H hold-off, A and B
+  // calibration frames, D the divider frame, I an input frame. Frames past
+  // the schedule are input frames. Every half cycle is checked against it.
+  localparam int MAX_RUN = 96;
+
+  string       schedule;
+  real         run_inputs[MAX_RUN];
+  logic [10:0] run_decisions[MAX_RUN];
+  int          run_words[MAX_RUN];
+  int          run_alpha, run_preset;
+  bit          run_calibrated;
+  int          codes_low, codes_high;
+  int          stuck_from, stuck_to;
+  int          stuck_level = -1;
+  int          width_frame = -1;     // lsb_width becomes width_after here
+  real         width_after;
+  int          cal_en_frame = -1;    // CAL_EN toggles here
+  int          sampled_changes[23];
+  int          edge_changes[23];
+  logic [22:0] last_controls;
+  bit          watching = 1'b0;
+
+  wire [22:0] controls = {SAMPLE, TOPRST, CLKC, UP_M, DN_M, UP_L, DN_L};
+
+  for (genvar i = 0; i < 23; i++) begin : watch_controls
+    always @(controls[i]) if (watching) edge_changes[i]++;
+  end
+
+  function automatic byte frame_kind(input int frame);
+    return frame < schedule.len() ? schedule[frame] : "I";
+  endfunction
+
+  task automatic check_stand_in(input int frame, input int cycle, input int half, input logic [10:0] decisions);
+    byte kind = frame_kind(frame);
+    bit calibration = kind == "A" || kind == "B";
+    bit input_frame = kind == "D" || kind == "I";
+    logic [4:0] up_m, dn_m, up_l, dn_l;
+    logic [4:0] preset_bits;
+    checks++;
+
+    // sampled change count for the pulse check
+    for (int i = 0; i < 23; i++) if (controls[i] !== last_controls[i]) sampled_changes[i]++;
+    last_controls = controls;
+
+    if (SAMPLE !== (input_frame && cycle < 5))
+      fail($sformatf("frame %0d (%c): SAMPLE = %b in cycle %0d.%0d", frame, kind, SAMPLE, cycle, half));
+    if (TOPRST !== (kind == "H" || cycle < 4 || (cycle == 4 && half == 0)))
+      fail($sformatf("frame %0d (%c): TOPRST = %b in cycle %0d.%0d", frame, kind, TOPRST, cycle, half));
+    if (CLKC !== (kind != "H" && cycle >= 5 && half == 1))
+      fail($sformatf("frame %0d (%c): CLKC = %b in cycle %0d.%0d", frame, kind, CLKC, cycle, half));
+
+    up_m = '0; dn_m = '0; up_l = '0; dn_l = '0;
+    preset_bits = 5'(run_preset < 0 ? -run_preset : run_preset);
+    if (input_frame) begin
+      for (int j = 0; j < 5; j++)
+        if (cycle >= 6 + j) begin
+          up_m[4 - j] = decisions[j];
+          dn_m[4 - j] = !decisions[j];
+        end
+      if (cycle < 5) begin
+        if (run_preset < 0) up_l = preset_bits;
+        else dn_l = preset_bits;
+      end
+    end else if (calibration) begin
+      if (cycle >= 10) begin
+        up_m[0] = kind == "A";
+        dn_m[0] = kind == "B";
+      end else begin
+        up_l[4] = kind == "A";
+        dn_l[4] = kind == "B";
+      end
+    end
+    if (kind != "H")
+      for (int j = 0; j < 5; j++)
+        if (cycle >= 11 + j) begin
+          up_l[4 - j] = decisions[5 + j];
+          dn_l[4 - j] = !decisions[5 + j];
+        end
+    if (UP_M !== up_m || DN_M !== dn_m || UP_L !== up_l || DN_L !== dn_l)
+      fail($sformatf("frame %0d (%c) cycle %0d.%0d: UP_M %b DN_M %b UP_L %b DN_L %b, expected %b %b %b %b",
+                     frame, kind, cycle, half, UP_M, DN_M, UP_L, DN_L, up_m, dn_m, up_l, dn_l));
+
+    if (DOUT_VALID !== (cycle == 1 && frame >= 1 && frame_kind(frame - 1) == "I"))
+      fail($sformatf("frame %0d (%c): DOUT_VALID = %b in cycle %0d.%0d", frame, kind, DOUT_VALID, cycle, half));
+    if (CAL_DONE !== (run_calibrated && kind == "I" && frame >= schedule.len()))
+      fail($sformatf("frame %0d (%c): CAL_DONE = %b in cycle %0d.%0d", frame, kind, CAL_DONE, cycle, half));
+    if (CAL_DONE === 1'b1 && (ALPHA_OUT !== 11'(run_alpha) || OFFSET_OUT !== 6'(run_preset)))
+      fail($sformatf("ALPHA_OUT %0d OFFSET_OUT %0d with CAL_DONE, expected %0d %0d",
+                     ALPHA_OUT, $signed(OFFSET_OUT), run_alpha, run_preset));
+    if (!run_calibrated && (ALPHA_OUT !== ALPHA_IN || OFFSET_OUT !== OFFSET_IN))
+      fail("ALPHA_OUT or OFFSET_OUT differs from its input with CAL_EN low");
+  endtask
+
+  // A calibrated run expects run_alpha and run_preset from the reference. A
+  // run with CAL_EN low uses ALPHA_IN and OFFSET_IN as they are.
+  task automatic run_stand_in(input bit calibrate, input int frames);
+    run_calibrated = calibrate;
+    if (!calibrate) begin
+      run_alpha = ALPHA_IN;
+      run_preset = $signed(OFFSET_IN);
+    end
+
+    @(negedge CLK);
+    RST_N = 1'b0;
+    CAL_EN = calibrate;
+    repeat (3) @(posedge CLK);
+    #7000 RST_N = 1'b1;
+    repeat (2) @(posedge CLK);
+
+    watching = 1'b1;
+    last_controls = controls;
+    for (int i = 0; i < 23; i++) begin
+      sampled_changes[i] = 0;
+      edge_changes[i] = 0;
+    end
+
+    for (int frame = 0; frame < frames; frame++) begin
+      logic [10:0] decisions = '0;
+      byte kind = frame_kind(frame);
+      frame_input = (kind == "D" || kind == "I") ? run_inputs[frame] : 0.0;
+      if (frame == width_frame) lsb_width = width_after;
+      if (frame == cal_en_frame) CAL_EN = !CAL_EN;
+      for (int cycle = 0; cycle < 16; cycle++) begin
+        if (stuck_level >= 0) stuck_dec = (frame >= stuck_from && frame <= stuck_to) ? stuck_level : -1;
+        #3000 check_stand_in(frame, cycle, 0, decisions);
+        if (cycle == 1 && DOUT_VALID === 1'b1) run_words[frame - 1] = DOUT;
+        #(HALF - 4000) check_stand_in(frame, cycle, 0, decisions);
+        @(negedge CLK);
+        #2000;
+        if (cycle >= 5) begin
+          DEC = stand_in_decision();
+          decisions[cycle - 5] = DEC;
+        end
+        #1000 check_stand_in(frame, cycle, 1, decisions);
+        #(HALF - 4000) check_stand_in(frame, cycle, 1, decisions);
+        @(posedge CLK);
+      end
+      run_decisions[frame] = decisions;
+      run_words[frame] = -1;
+    end
+    watching = 1'b0;
+    stuck_dec = -1;
+    stuck_level = -1;
+    width_frame = -1;
+    cal_en_frame = -1;
+
+    for (int i = 0; i < 23; i++)
+      if (edge_changes[i] != sampled_changes[i])
+        fail($sformatf("control output %0d changed %0d times but %0d times between samples",
+                       i, edge_changes[i], sampled_changes[i]));
+  endtask
+
+  // Words of every input frame against the reference word and the ideal code.
+  task automatic check_words(input int frames, input string what);
+    for (int frame = 0; frame + 1 < frames; frame++)
+      if (frame_kind(frame) == "I") begin
+        int expected = reference_word(run_decisions[frame], run_alpha);
+        real ideal = $floor((run_inputs[frame] + 1025.0) / 2.0);
+        if (ideal < 0.0) ideal = 0.0;
+        if (ideal > 1023.0) ideal = 1023.0;
+        words_seen++;
+        if (run_words[frame] == 0) codes_low++;
+        if (run_words[frame] == 1023) codes_high++;
+        if (run_words[frame] != expected)
+          fail($sformatf("%s: frame %0d word %0d, reference %0d", what, frame, run_words[frame], expected));
+        if ($abs(run_words[frame] - ideal) > 1.0)
+          fail($sformatf("%s: input %0.2f gives %0d, ideal %0.0f", what, run_inputs[frame], run_words[frame], ideal));
+      end
+  endtask
+
+  // RESET IN THE MIDDLE OF A FRAME
+  task automatic reset_mid_frame(input int cycles);
+    repeat (cycles) @(posedge CLK);
+    #(PERIOD / 3) RST_N = 1'b0;
+    #1000;
+    if (SAMPLE !== 1'b1 || TOPRST !== 1'b1 || CLKC !== 1'b0 || UP_M !== '0 || DN_M !== '0 ||
+        UP_L !== '0 || DN_L !== '0 || DOUT !== '0 || DOUT_VALID !== 1'b0 || CAL_DONE !== 1'b0)
+      fail("outputs not at their reset values within 1 ns of RST_N falling in mid-frame");
+  endtask
+
+  function automatic string calibration_schedule(input int pairs);
+    string text = "HHHH";
+    for (int i = 0; i < pairs; i++) text = {text, "AB"};
+    return {text, "D"};
+  endfunction
+
+  // One calibration at w and o, then 40 input frames across the range and
+  // beyond it.
+  task automatic calibrate_and_convert(input real width, input real offset, input string what);
+    lsb_width = width;
+    offset_codes = offset;
+    expect_calibration(width, offset);
+    run_alpha = expect_alpha;
+    run_preset = expect_preset;
+    schedule = calibration_schedule(4);
+    for (int i = 0; i < MAX_RUN; i++) run_inputs[i] = -1100.0 + 2200.0 * ((i * 37) % 41) / 40.0 + 0.3;
+    run_inputs[schedule.len()] = 0.4;
+    run_stand_in(1, schedule.len() + 40);
+    check_words(schedule.len() + 40, what);
+    $display("%s: o %0.3f codes, alpha %0d, P %0d", what, expect_offset, run_alpha, run_preset);
+  endtask
+
   // STIMULUS
   int seed = 7;
 
@@ -242,6 +507,108 @@ module sar_sequencer_tb;
     foreach (stimulus_alphas[f]) stimulus_alphas[f] = 1223;
     for (int i = 0; i < 300; i++) stimulus_inputs[i] = -1040.0 + 2080.0 * i / 299.0;
     run(300, 1);
+
+    // CALIBRATION AT W = 26.8 AND 32, NO OFFSET AND +-8 MV
+    calibrate_and_convert(26.8, 0.0, "w 26.8");
+    calibrate_and_convert(26.8, 8.0 * 26.8 / 25.0, "w 26.8, +8 mV");
+    calibrate_and_convert(26.8, -8.0 * 26.8 / 25.0, "w 26.8, -8 mV");
+    calibrate_and_convert(32.0, 8.0 * 32.0 / 25.0, "w 32, +8 mV");
+    calibrate_and_convert(32.0, -8.0 * 32.0 / 25.0, "w 32, -8 mV");
+    if (codes_low == 0 || codes_high == 0) fail("codes 0 and 1023 not both reached after calibration");
+
+    // TIES ROUND TOWARD ZERO
+    calibrate_and_convert(26.8, 9.5, "tie +9.5");
+    if (expect_offset != 9.5 || run_preset != 9) fail($sformatf("tie case: o %0.3f, P %0d", expect_offset, run_preset));
+    calibrate_and_convert(26.8, -9.5, "tie -9.5");
+    if (expect_offset != -9.5 || run_preset != -9) fail($sformatf("tie case: o %0.3f, P %0d", expect_offset, run_preset));
+
+    // RESTART WITH CAL_EN LOW FROM THE STORED OUTPUTS
+    for (int sign = -1; sign <= 1; sign += 2) begin
+      int calibrated_words[MAX_RUN];
+      int first;
+      calibrate_and_convert(26.8, sign * 8.0 * 26.8 / 25.0, "before restart");
+      first = schedule.len();
+      foreach (run_words[i]) calibrated_words[i] = run_words[i];
+      ALPHA_IN = ALPHA_OUT;
+      OFFSET_IN = OFFSET_OUT;
+      schedule = "";
+      for (int i = 0; i < 40; i++) run_inputs[i] = run_inputs[first + i];
+      run_stand_in(0, 40);
+      check_words(40, "restart with CAL_EN low");
+      for (int i = 0; i + 1 < 40; i++)
+        if (run_words[i] != calibrated_words[first + i])
+          fail($sformatf("restart: word %0d is %0d, calibrated %0d", i, run_words[i], calibrated_words[first + i]));
+      ALPHA_IN = 11'd1024;
+      OFFSET_IN = 6'd0;
+    end
+
+    // DEC STUCK AT 0 AND AT 1
+    for (int level = 0; level <= 1; level++) begin
+      lsb_width = 26.8;
+      offset_codes = 0.0;
+      run_calibrated = 1'b1;
+      schedule = "HHHH";
+      for (int i = 0; i < 15; i++) schedule = {schedule, "AB"};
+      stuck_level = level;
+      stuck_from = 0;
+      stuck_to = MAX_RUN;
+      run_stand_in(1, schedule.len());
+    end
+
+    // PAIRS AT THE WINDOW ARE REPEATED
+    // DEC is held for one frame: the first pair's second frame, the first
+    // pair's first frame, and the last pair's second frame.
+    for (int i = 0; i < 3; i++) begin
+      int frame;
+      frame = i == 0 ? 5 : i == 1 ? 4 : 11;
+      lsb_width = 28.3;
+      offset_codes = -3.3;
+      expect_calibration(lsb_width, offset_codes);
+      run_alpha = expect_alpha;
+      run_preset = expect_preset;
+      schedule = calibration_schedule(5);
+      stuck_level = i == 2 ? 0 : 1;
+      stuck_from = frame;
+      stuck_to = frame;
+      run_stand_in(1, schedule.len() + 6);
+      check_words(schedule.len() + 6, "after a repeated pair");
+    end
+
+    // W OUTSIDE 24 TO 33 RESTARTS THE CALIBRATION
+    foreach (run_inputs[i]) run_inputs[i] = 100.3;
+    for (int i = 0; i < 2; i++) begin
+      lsb_width = i == 0 ? 35.3 : 22.6;
+      offset_codes = 2.2;
+      expect_calibration(28.3, 2.2);
+      run_alpha = expect_alpha;
+      run_preset = expect_preset;
+      schedule = calibration_schedule(8);
+      width_frame = 12;
+      width_after = 28.3;
+      run_stand_in(1, schedule.len() + 4);
+      check_words(schedule.len() + 4, "after a restart");
+    end
+
+    // CAL_EN CHANGED DURING THE CALIBRATION DOES NOTHING
+    for (int frame = 2; frame <= 9; frame += 7) begin
+      lsb_width = 30.1;
+      offset_codes = 5.1;
+      expect_calibration(lsb_width, offset_codes);
+      run_alpha = expect_alpha;
+      run_preset = expect_preset;
+      schedule = calibration_schedule(4);
+      cal_en_frame = frame;
+      run_stand_in(1, schedule.len() + 4);
+      check_words(schedule.len() + 4, "CAL_EN changed");
+    end
+
+    // RESET DURING THE CALIBRATION AND AFTER IT, IN MID-FRAME
+    schedule = calibration_schedule(4);
+    run_stand_in(1, 7);
+    reset_mid_frame(9);
+    calibrate_and_convert(26.8, 4.4, "after a reset during calibration");
+    reset_mid_frame(5);
+    calibrate_and_convert(32.0, -4.4, "after a reset in mid-frame");
 
     if (clamped_low == 0) fail("no word was clamped to code 0");
     if (clamped_high == 0) fail("no word was clamped to code 1023");

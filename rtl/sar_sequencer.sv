@@ -1,10 +1,10 @@
-// SAR sequencer with Vcm-based switching and gain correction of the LSB array.
+// SAR sequencer with Vcm-based switching, start-up calibration and gain correction of the LSB array.
 module sar_sequencer (
     input  logic        CLK,
     input  logic        RST_N,
-    input  logic        CAL_EN,      // no calibration engine yet, unused
+    input  logic        CAL_EN,      // taken when reset releases
     input  logic [10:0] ALPHA_IN,    // unsigned, 1.0 = 1024
-    input  logic [5:0]  OFFSET_IN,   // signed preset code P
+    input  logic [5:0]  OFFSET_IN,   // signed preset code P, -31 to 31
     input  logic        DEC,         // 1 when the residue is positive
     output logic        SAMPLE,
     output logic        TOPRST,
@@ -19,6 +19,9 @@ module sar_sequencer (
     output logic [10:0] ALPHA_OUT,
     output logic [5:0]  OFFSET_OUT
 );
+
+  // ALPHA_IN and OFFSET_IN must be static while the sequencer runs with
+  // CAL_EN low: they are read in every frame, not stored.
 
   // RESET SYNCHRONISER
   // Cycle 0 of the first frame starts at the second rising CLK edge after
@@ -36,6 +39,19 @@ module sar_sequencer (
   logic [3:0] cycle;         // cycle of the 16-cycle frame
   logic       converting;    // cycles 5 to 15
   logic       sampled;       // falling edges 4.5 to 5.5
+  logic       frame_end;
+
+  // calibration state, see CALIBRATION ENGINE
+  logic       cal_on, calibrating, holdoff, dividing, second, done;
+  logic [1:0] pair;
+  logic       pair_done, last_pair, width_ok, finish, restart;
+  logic [5:0] preset_found;
+
+  // DAC state, see DECISIONS AND DAC STATE
+  logic [9:0] up;            // capacitor k moves at the edge ending cycle 5 + k, MSB16 first
+  logic [9:0] down;
+
+  assign frame_end = cycle == 4'd15;
 
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
@@ -43,43 +59,252 @@ module sar_sequencer (
       converting <= 1'b0;
     end else begin
       cycle <= cycle + 4'd1;
-      if (cycle == 4'd4)       converting <= 1'b1;
-      else if (cycle == 4'd15) converting <= 1'b0;
+      if (cycle == 4'd4 && !holdoff) converting <= 1'b1;
+      else if (frame_end)             converting <= 1'b0;
     end
 
   // TOPRST opens on a falling edge, half a cycle before SAMPLE falls.
   always_ff @(negedge CLK or negedge reset_n)
     if (!reset_n) sampled <= 1'b0;
-    else          sampled <= (cycle == 4'd4);
+    else          sampled <= cycle == 4'd4 && !holdoff;
 
   // CONTROL OUTPUTS
   // Each output is one gate on flip-flops that never change on the same
   // edge, and converting changes only while CLK is high, so nothing pulses.
-  assign SAMPLE = ~converting;
+  // SAMPLE stays low through the hold-off and the calibration frames.
+  assign SAMPLE = ~(converting | calibrating);
   assign TOPRST = ~(converting | sampled);
   assign CLKC   = converting & ~CLK;
+
+  // ACCUMULATOR
+  // One adder serves three jobs. In input frames it accumulates
+  // 2048 (alpha c + 1) in Horner form. In calibration it holds two sums of
+  // the LSB-array codes in separate fields, bits 18:10 and 9:0, with the
+  // carry between them cut. In the divider frame the low field is the
+  // partial remainder, offset by 512, and the high field holds the divisor.
+  logic signed [18:0] scaled_correction;
+  logic [18:0]        base, operand;
+  logic               negate_low, negate_high, cut;
+  logic [9:0]         sum_low;
+  logic [8:0]         sum_high;
+  logic               carry_low;
+  logic [18:0]        sum;
+  localparam logic [18:0] SUMS_START      = {9'd128, 10'd7};
+  localparam logic [9:0]  REMAINDER_START = 10'd640;   // 128 plus the offset
+  logic [10:0]        alpha;             // alpha in use
+  logic               calibration_add;   // calibration frame, accumulating
+  logic               division_step;
+  logic               dividend_bit;
+  logic [5:0]         frame_code;        // s5 to s10 of this frame, 1 for DEC high
+  logic [5:0]         first_code;        // the same for the pair's first frame
+  logic [5:0]         added_code;
+  logic               frame_hit, first_hit, undo, add_code;
+
+  assign division_step   = dividing && cycle <= 4'd10;
+  assign calibration_add = calibrating && !holdoff;
+
+  // Subtracting d from the remainder, or adding it, also adds 512, which
+  // keeps the offset of the low field. Bit 9 of the operand is set for that.
+  // The dividend is 2^18 + floor(d / 2), which rounds the quotient. Its
+  // last eleven bits enter the remainder one a step.
+  logic [7:0] dividend_low;
+
+  assign dividend_low = scaled_correction[18:11];
+  assign dividend_bit = cycle >= 4'd3 && cycle <= 4'd10 && dividend_low[3'(4'd10 - cycle)];
+
+  // Window: a code at +31.5 or -31.5 has all six decisions equal.
+  assign frame_code = {up[5], up[6], up[7], up[8], up[9], DEC};
+  assign frame_hit  = frame_code == 6'd0 || frame_code == 6'd63;
+  assign first_hit  = first_code == 6'd0 || first_code == 6'd63;
+
+  // A pair whose second frame hits takes the first frame's code back out.
+  assign undo       = second && !first_hit && frame_hit;
+  assign add_code   = frame_end && (second ? !first_hit : !frame_hit);
+  assign added_code = undo ? first_code : frame_code;
+
+  assign cut         = calibrating || division_step;
+  assign negate_low  = calibrating ? undo : division_step ? scaled_correction[9] : ~DEC;
+  assign negate_high = calibrating ? !second : division_step ? 1'b0 : ~DEC;
+
+  assign base = calibrating   ? scaled_correction :
+                division_step ? {scaled_correction[18:10], scaled_correction[8:0], dividend_bit} :
+                                {scaled_correction[17:0], 1'b0};
+
+  assign operand = calibrating   ? (add_code ? {3'd0, added_code, 4'd0, added_code} : 19'd0) :
+                   division_step ? {9'd0, 1'b1, scaled_correction[18:10]} :
+                                   {8'd0, alpha};
+
+  assign {carry_low, sum_low} = {1'b0, base[9:0]} + {1'b0, operand[9:0] ^ {10{negate_low}}} + 11'(negate_low);
+  assign sum_high = base[18:10] + (operand[18:10] ^ {9{negate_high}}) + 9'(cut ? negate_high : carry_low);
+  assign sum      = {sum_high, sum_low};
+
+  always_ff @(posedge CLK or negedge reset_n)
+    if (!reset_n)
+      scaled_correction <= '0;
+    else if (holdoff || restart)
+      scaled_correction <= SUMS_START;
+    else if (finish)
+      scaled_correction <= {sum_high, REMAINDER_START};
+    else if (calibrating || division_step || cycle >= 4'd10)
+      scaled_correction <= sum;
+    else
+      scaled_correction <= 19'sd32;
+
+  // CALIBRATION RESULT
+  // Four accepted pairs give 8 w in the high field and the sum of all
+  // eight codes plus 259 in the low field. P is that low field minus 256,
+  // divided by 8 and rounded toward minus infinity, except that a tie below
+  // zero goes up, so that every tie rounds toward zero.
+  assign pair_done    = frame_end && calibration_add && second && !first_hit && !frame_hit;
+  assign last_pair    = pair_done && pair == 2'd3;
+  assign width_ok     = sum_high >= 9'd192 && sum_high <= 9'd264;
+  assign finish       = last_pair && width_ok;
+  assign restart      = last_pair && !width_ok;
+  assign preset_found = {~sum_low[8], sum_low[7:3]} + 6'(~sum_low[8] & (&sum_low[2:0]));
+
+  // CALIBRATION ENGINE
+  // Its registers are clocked only during reset, the hold-off, the
+  // calibration and the divider frame. A DEC stuck at either level puts
+  // every code at the window, so every pair is repeated, CAL_DONE stays low
+  // and no word is put out.
+  logic        engine_enable, engine_clock;
+  logic        first_enable, first_clock;
+  logic        alpha_enable, alpha_clock;
+  logic        preset_enable, preset_clock;
+  logic [10:0] alpha_found;
+  logic [5:0]  preset;
+
+  assign engine_enable = !reset_n || calibrating || dividing;
+  assign first_enable  = frame_end && calibration_add && !second;
+  assign alpha_enable  = division_step;
+  assign preset_enable = finish;
+
+  clock_gate engine_gate (.CLK, .ENABLE(engine_enable), .GATED(engine_clock));
+  clock_gate first_gate  (.CLK, .ENABLE(first_enable),  .GATED(first_clock));
+  clock_gate alpha_gate  (.CLK, .ENABLE(alpha_enable),  .GATED(alpha_clock));
+  clock_gate preset_gate (.CLK, .ENABLE(preset_enable), .GATED(preset_clock));
+
+  always_ff @(posedge engine_clock or negedge RST_N)
+    if (!RST_N) begin
+      cal_on      <= 1'b0;
+      calibrating <= 1'b0;
+      holdoff     <= 1'b0;
+      dividing    <= 1'b0;
+      done        <= 1'b0;
+      second      <= 1'b0;
+      pair        <= 2'd0;
+    end else if (!reset_n) begin
+      cal_on      <= CAL_EN;
+      calibrating <= CAL_EN;
+      holdoff     <= CAL_EN;
+      dividing    <= 1'b0;
+      done        <= 1'b0;
+      second      <= 1'b0;
+      pair        <= 2'd0;
+    end else if (frame_end) begin
+      if (holdoff) begin
+        pair <= pair + 2'd1;
+        if (pair == 2'd3) holdoff <= 1'b0;
+      end else if (calibrating) begin
+        second <= !second;
+        if (pair_done) pair <= pair + 2'd1;
+        if (finish) begin
+          calibrating <= 1'b0;
+          dividing    <= 1'b1;
+        end
+      end else if (dividing) begin
+        dividing <= 1'b0;
+        done     <= 1'b1;
+      end
+    end
+
+  always_ff @(posedge first_clock or negedge RST_N)
+    if (!RST_N) first_code <= '0;
+    else        first_code <= frame_code;
+
+  // The quotient bit is the sign of the new remainder.
+  always_ff @(posedge alpha_clock or negedge RST_N)
+    if (!RST_N) alpha_found <= '0;
+    else        alpha_found <= {alpha_found[9:0], sum_low[9]};
+
+  always_ff @(posedge preset_clock or negedge RST_N)
+    if (!RST_N) preset <= '0;
+    else        preset <= preset_found;
+
+  // Both found values stay zero unless the engine runs, so an OR selects.
+  assign alpha      = alpha_found | (ALPHA_IN & {11{!cal_on}});
+  assign ALPHA_OUT  = alpha;
+  assign OFFSET_OUT = preset | (OFFSET_IN & {6{!cal_on}});
+  assign CAL_DONE   = done;
+
+  // PRESET
+  // The LSB array enters every frame from the edge that ends the frame
+  // before: an input frame at the state of code -P, a calibration frame with
+  // LSB16 on the reference that MSB1 will move to. Before the first frame
+  // the flip-flops load the same way while reset_n is still low, so that
+  // with CAL_EN low the first frame tracks with its preset too.
+  logic [5:0] preset_next;
+  logic       preset_negative;
+  logic [4:0] preset_size;
+  logic       next_input, next_up_step, next_down_step;
+
+  assign preset_next     = !reset_n ? OFFSET_IN : finish ? preset_found : OFFSET_OUT;
+  assign preset_negative = preset_next[5];
+  assign preset_size     = 5'(preset_negative ? -preset_next : preset_next);
+
+  assign next_input     = !reset_n ? !CAL_EN : finish || !calibrating;
+  assign next_up_step   = reset_n && calibrating && !finish &&
+                          (holdoff ? pair == 2'd3 : second);
+  assign next_down_step = reset_n && calibration_add && !second;
 
   // DECISIONS AND DAC STATE
   // Each capacitor keeps its own UP and DN flip-flop. A decision bit decoded
   // with a "moved" flag would change on the same edge as that flag and could
-  // pulse the opposite output. The up flags are also the decision register
-  // and hold s0 to s9 until cycle 0 of the next frame.
-  logic [9:0] up;            // capacitor k moves at the edge ending cycle 5 + k, MSB16 first
-  logic [9:0] down;
-
+  // pulse the opposite output. The up flags of the MSB array are also the
+  // decision register and hold s0 to s4 until cycle 0 of the next frame.
+  // The LSB array's flip-flops drive their outputs directly, since they also
+  // hold the preset during tracking.
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
-      up   <= '0;
-      down <= '0;
+      up[4:0]   <= '0;
+      down[4:0] <= '0;
     end else begin
       if (cycle == 4'd0) begin
-        up   <= '0;
-        down <= '0;
+        up[4:0]   <= '0;
+        down[4:0] <= '0;
       end
-      for (int k = 0; k < 10; k++)
+      for (int k = 0; k < 5; k++)
         if (cycle == 4'(5 + k)) begin
-          up[k]   <= DEC;
-          down[k] <= ~DEC;
+          if (calibration_add) begin
+            up[k]   <= k == 4 && !second;
+            down[k] <= k == 4 && second;
+          end else begin
+            up[k]   <= DEC;
+            down[k] <= ~DEC;
+          end
+        end
+    end
+
+  always_ff @(posedge CLK or negedge RST_N)
+    if (!RST_N) begin
+      up[9:5]   <= '0;
+      down[9:5] <= '0;
+    end else if (!reset_n || frame_end) begin
+      for (int k = 0; k < 5; k++) begin
+        up[5 + k]   <= next_input && preset_negative && preset_size[4 - k];
+        down[5 + k] <= next_input && !preset_negative && preset_size[4 - k];
+      end
+      up[5]   <= next_up_step || (next_input && preset_negative && preset_size[4]);
+      down[5] <= next_down_step || (next_input && !preset_negative && preset_size[4]);
+    end else begin
+      if ((cycle == 4'd4 && !calibrating) || cycle == 4'd9) begin
+        up[9:5]   <= '0;
+        down[9:5] <= '0;
+      end
+      for (int k = 0; k < 5; k++)
+        if (cycle == 4'(10 + k) && !holdoff) begin
+          up[5 + k]   <= DEC;
+          down[5 + k] <= ~DEC;
         end
     end
 
@@ -88,34 +313,27 @@ module sar_sequencer (
     for (int k = 0; k < 5; k++) begin
       UP_M[4 - k] = up[k] & converting;
       DN_M[4 - k] = down[k] & converting;
-      UP_L[4 - k] = up[5 + k] & converting;
-      DN_L[4 - k] = down[5 + k] & converting;
+      UP_L[4 - k] = up[5 + k];
+      DN_L[4 - k] = down[5 + k];
     end
 
   // GAIN CORRECTION
-  // alpha c is accumulated as 2048 (alpha c + 1) in Horner form, far smaller
-  // than a multiplier. The start value 32 becomes the rounding term after six
-  // doublings. DEC feeds the adder directly, so the comparator must settle
-  // an adder delay before the edges that end cycles 10 to 15.
-  logic signed [17:0] scaled_correction;
+  // The start value 32 becomes the rounding term after six doublings. DEC
+  // feeds the adder directly, so the comparator must settle an adder delay
+  // before the edges that end cycles 10 to 15. The same holds for the
+  // calibration's window, sums and preset at the edge that ends cycle 15.
   logic signed [5:0]  correction;    // floor((alpha c + 1) / 2)
   logic signed [11:0] word;
   logic [9:0]         word_clamped;
-
-  always_ff @(posedge CLK or negedge reset_n)
-    if (!reset_n)
-      scaled_correction <= '0;
-    else if (cycle >= 4'd10)
-      scaled_correction <= 2 * scaled_correction + (DEC ? 18'sd0 + ALPHA_IN : 18'sd0 - ALPHA_IN);
-    else
-      scaled_correction <= 18'sd32;
 
   assign correction   = 6'(scaled_correction >>> 12);
   assign word         = $signed({2'b00, up[0], up[1], up[2], up[3], up[4], 5'b10000}) + 12'(correction);
   assign word_clamped = word < 0 ? 10'd0 : word > 12'sd1023 ? 10'd1023 : word[9:0];
 
   // OUTPUT WORD
-  logic have_word;           // set once a whole frame is converted
+  // Only input frames give a word. The divider frame's word is dropped,
+  // because alpha is not ready before its accumulation starts.
+  logic have_word;           // the last frame was an input frame
 
   always_ff @(posedge CLK or negedge reset_n)
     if (!reset_n) begin
@@ -123,16 +341,26 @@ module sar_sequencer (
       DOUT       <= '0;
       DOUT_VALID <= 1'b0;
     end else begin
-      if (cycle == 4'd15) have_word <= 1'b1;
+      if (frame_end) have_word <= !calibrating && !dividing;
       DOUT_VALID <= (cycle == 4'd0) & have_word;
       if (cycle == 4'd0 && have_word) DOUT <= word_clamped;
     end
 
-  // CALIBRATION PORTS
-  // There is no calibration engine yet, so ALPHA_IN is always used, CAL_DONE
-  // stays low, ALPHA_OUT shows the alpha in use and OFFSET_IN is not preset.
-  assign CAL_DONE   = 1'b0;
-  assign ALPHA_OUT  = ALPHA_IN;
-  assign OFFSET_OUT = OFFSET_IN;
+endmodule
+
+// Latch-based clock gate. The enable is taken while CLK is low, so GATED
+// never pulses.
+module clock_gate (
+    input  logic CLK,
+    input  logic ENABLE,
+    output logic GATED
+);
+
+  logic enable_held;
+
+  always_latch
+    if (!CLK) enable_held = ENABLE;
+
+  assign GATED = CLK & enable_held;
 
 endmodule
