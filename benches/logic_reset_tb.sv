@@ -63,6 +63,17 @@ module logic_reset_tb;
     repeat (3) @(posedge CLK);
     #7000 RST_N = 1'b1;
     repeat (2 * 16 + 4) @(posedge CLK);
+
+    // calibrating, then asserted again in mid-calibration
+    #(PERIOD / 3) RST_N = 1'b0;
+    CAL_EN = 1'b1;
+    repeat (3) @(posedge CLK);
+    #7000 RST_N = 1'b1;
+    repeat (64 + 5 * 16 + 7) @(posedge CLK);
+    #(PERIOD / 3) RST_N = 1'b0;
+    repeat (3) @(posedge CLK);
+    #7000 RST_N = 1'b1;
+    repeat (64 + 12 * 16) @(posedge CLK);
     #2000;
 
     unknown_count = 0;
