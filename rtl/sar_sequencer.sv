@@ -42,7 +42,8 @@ module sar_sequencer (
   logic       frame_end;
 
   // calibration state, see CALIBRATION ENGINE
-  logic       cal_on, calibrating, holdoff, dividing, second, done;
+  logic       calibrating, holdoff, dividing, second, done;
+  logic       cal_on;        // CAL_EN was high at the release
   logic [1:0] pair;
   logic       pair_done, last_pair, width_ok, finish, restart;
   logic [5:0] preset_found;
@@ -89,7 +90,7 @@ module sar_sequencer (
   logic [8:0]         sum_high;
   logic               carry_low;
   logic [18:0]        sum;
-  localparam logic [18:0] SUMS_START      = {9'd128, 10'd7};
+  localparam logic [18:0] SUMS_START      = {9'd448, 10'd7};
   localparam logic [9:0]  REMAINDER_START = 10'd640;   // 128 plus the offset
   logic [10:0]        alpha;             // alpha in use
   logic               calibration_add;   // calibration frame, accumulating
@@ -107,9 +108,13 @@ module sar_sequencer (
   // keeps the offset of the low field. Bit 9 of the operand is set for that.
   // The dividend is 2^18 + floor(d / 2), which rounds the quotient. Its
   // last eleven bits enter the remainder one a step.
+  // The high field holds d - 192, 0 to 72 once the width is accepted, and
+  // d follows from it without an adder.
+  logic [8:0] divisor;       // d = 8 w, 192 to 264
   logic [7:0] dividend_low;
 
-  assign dividend_low = scaled_correction[18:11];
+  assign divisor      = {scaled_correction[16], {2{~scaled_correction[16]}}, scaled_correction[15:10]};
+  assign dividend_low = divisor[8:1];
   assign dividend_bit = cycle >= 4'd3 && cycle <= 4'd10 && dividend_low[3'(4'd10 - cycle)];
 
   // Window: a code at +31.5 or -31.5 has all six decisions equal.
@@ -131,7 +136,7 @@ module sar_sequencer (
                                 {scaled_correction[17:0], 1'b0};
 
   assign operand = calibrating   ? (add_code ? {3'd0, added_code, 4'd0, added_code} : 19'd0) :
-                   division_step ? {9'd0, 1'b1, scaled_correction[18:10]} :
+                   division_step ? {9'd0, 1'b1, divisor} :
                                    {8'd0, alpha};
 
   assign {carry_low, sum_low} = {1'b0, base[9:0]} + {1'b0, operand[9:0] ^ {10{negate_low}}} + 11'(negate_low);
@@ -151,13 +156,13 @@ module sar_sequencer (
       scaled_correction <= 19'sd32;
 
   // CALIBRATION RESULT
-  // Four accepted pairs give 8 w in the high field and the sum of all
-  // eight codes plus 259 in the low field. P is that low field minus 256,
+  // Four accepted pairs give 8 w - 192 in the high field and the sum of
+  // all eight codes plus 259 in the low field. P is that low field minus 256,
   // divided by 8 and rounded toward minus infinity, except that a tie below
   // zero goes up, so that every tie rounds toward zero.
   assign pair_done    = frame_end && calibration_add && second && !first_hit && !frame_hit;
   assign last_pair    = pair_done && pair == 2'd3;
-  assign width_ok     = sum_high >= 9'd192 && sum_high <= 9'd264;
+  assign width_ok     = sum_high <= 9'd72;
   assign finish       = last_pair && width_ok;
   assign restart      = last_pair && !width_ok;
   assign preset_found = {~sum_low[8], sum_low[7:3]} + 6'(~sum_low[8] & (&sum_low[2:0]));
@@ -186,7 +191,6 @@ module sar_sequencer (
 
   always_ff @(posedge engine_clock or negedge RST_N)
     if (!RST_N) begin
-      cal_on      <= 1'b0;
       calibrating <= 1'b0;
       holdoff     <= 1'b0;
       dividing    <= 1'b0;
@@ -194,7 +198,6 @@ module sar_sequencer (
       second      <= 1'b0;
       pair        <= 2'd0;
     end else if (!reset_n) begin
-      cal_on      <= CAL_EN;
       calibrating <= CAL_EN;
       holdoff     <= CAL_EN;
       dividing    <= 1'b0;
@@ -232,6 +235,7 @@ module sar_sequencer (
     else        preset <= preset_found;
 
   // Both found values stay zero unless the engine runs, so an OR selects.
+  assign cal_on     = calibrating | dividing | done;
   assign alpha      = alpha_found | (ALPHA_IN & {11{!cal_on}});
   assign ALPHA_OUT  = alpha;
   assign OFFSET_OUT = preset | (OFFSET_IN & {6{!cal_on}});
@@ -248,7 +252,7 @@ module sar_sequencer (
   logic [4:0] preset_size;
   logic       next_input, next_up_step, next_down_step;
 
-  assign preset_next     = !reset_n ? OFFSET_IN : finish ? preset_found : OFFSET_OUT;
+  assign preset_next     = finish ? preset_found : OFFSET_OUT;
   assign preset_negative = preset_next[5];
   assign preset_size     = 5'(preset_negative ? -preset_next : preset_next);
 
