@@ -90,8 +90,6 @@ module sar_sequencer (
   logic [8:0]         sum_high;
   logic               carry_low;
   logic [18:0]        sum;
-  localparam logic [18:0] SUMS_START      = {9'd448, 10'd7};
-  localparam logic [9:0]  REMAINDER_START = 10'd640;   // 128 plus the offset
   logic [10:0]        alpha;             // alpha in use
   logic               calibration_add;   // calibration frame, accumulating
   logic               division_step;
@@ -101,15 +99,18 @@ module sar_sequencer (
   logic [5:0]         added_code;
   logic               frame_hit, first_hit, undo, add_code;
 
+  localparam logic [18:0] SUMS_START      = {9'd448, 10'd7};
+  localparam logic [9:0]  REMAINDER_START = 10'd640;   // 128 plus the offset
+
   assign division_step   = dividing && cycle <= 4'd10;
   assign calibration_add = calibrating && !holdoff;
 
-  // Subtracting d from the remainder, or adding it, also adds 512, which
-  // keeps the offset of the low field. Bit 9 of the operand is set for that.
-  // The dividend is 2^18 + floor(d / 2), which rounds the quotient. Its
-  // last eleven bits enter the remainder one a step.
+  // DIVISION
   // The high field holds d - 192, 0 to 72 once the width is accepted, and
-  // d follows from it without an adder.
+  // d follows from it without an adder. Each step adds or subtracts d and
+  // also adds 512, which keeps the low field's offset, so bit 9 of the
+  // operand is set. The dividend is 2^18 + floor(d / 2), which rounds the
+  // quotient, and its last eleven bits enter the remainder one a step.
   logic [8:0] divisor;       // d = 8 w, 192 to 264
   logic [7:0] dividend_low;
 
@@ -117,7 +118,8 @@ module sar_sequencer (
   assign dividend_low = divisor[8:1];
   assign dividend_bit = cycle >= 4'd3 && cycle <= 4'd10 && dividend_low[3'(4'd10 - cycle)];
 
-  // Window: a code at +31.5 or -31.5 has all six decisions equal.
+  // CALIBRATION SUMS
+  // A code at +31.5 or -31.5 has all six decisions equal.
   assign frame_code = {up[5], up[6], up[7], up[8], up[9], DEC};
   assign frame_hit  = frame_code == 6'd0 || frame_code == 6'd63;
   assign first_hit  = first_code == 6'd0 || first_code == 6'd63;
