@@ -144,6 +144,5 @@ The engine adds 2482 transistors against the budget of 1500. The flip-flops
 alone take 992 of them, and the largest pieces of logic are the
 accumulator's second base (the undoubled sum for calibration and the held
 divisor, about 360), the preset path (about 270) and the sums' operand and
-window logic (about 210). Removing the DOUT register, which the port list
-allows since a word need only be valid for its one cycle, would save about
-440 transistors but changes DOUT between words.
+window logic (about 210). The design note "Calibration engine over its
+transistor budget" has the figures and the options.

@@ -40,10 +40,11 @@ Fix
 What is left
 ------------
 
-The engine is 982 transistors over its budget. The DOUT register (ten
-flip-flops and their load multiplexers, about 440 transistors) is the one
+The engine is 982 transistors over its budget. The DOUT register is the one
 large piece that could go, since DOUT need only be valid in the cycle of
-DOUT_VALID, but that changes DOUT between words. An area script for ABC
+DOUT_VALID. A trial that dropped it gave 5776 transistors (334 fewer), and
+the word's inputs would then also have to hold through cycle 1, which that
+trial did not do. It would change DOUT between words. An area script for ABC
 (``dc2; dch -f; map -a``) took another 106 transistors off in a trial, and
 netlist_tb still passed, but it maps the DAC outputs as a NOR of two
 inverted flip-flop outputs, so it is not adopted.
