@@ -95,7 +95,7 @@ module sar_sequencer (
   logic               division_step;
   logic               dividend_bit;
   logic [5:0]         frame_code;        // s5 to s10 of this frame, 1 for DEC high
-  logic [5:0]         first_code;        // the same for the pair's first frame
+  logic [5:0]         first_code;        // the same for the pair's first frame, in alpha_found
   logic [5:0]         added_code;
   logic               frame_hit, first_hit, undo, add_code;
 
@@ -175,19 +175,16 @@ module sar_sequencer (
   // every code at the window, so every pair is repeated, CAL_DONE stays low
   // and no word is put out.
   logic        engine_enable, engine_clock;
-  logic        first_enable, first_clock;
   logic        alpha_enable, alpha_clock;
   logic        preset_enable, preset_clock;
   logic [10:0] alpha_found;
   logic [5:0]  preset;
 
   assign engine_enable = !reset_n || calibrating || dividing;
-  assign first_enable  = frame_end && calibration_add && !second;
-  assign alpha_enable  = division_step;
+  assign alpha_enable  = division_step || (calibration_add && !second && cycle >= 4'd10);
   assign preset_enable = finish;
 
   clock_gate engine_gate (.CLK, .ENABLE(engine_enable), .GATED(engine_clock));
-  clock_gate first_gate  (.CLK, .ENABLE(first_enable),  .GATED(first_clock));
   clock_gate alpha_gate  (.CLK, .ENABLE(alpha_enable),  .GATED(alpha_clock));
   clock_gate preset_gate (.CLK, .ENABLE(preset_enable), .GATED(preset_clock));
 
@@ -223,14 +220,14 @@ module sar_sequencer (
       end
     end
 
-  always_ff @(posedge first_clock or negedge RST_N)
-    if (!RST_N) first_code <= '0;
-    else        first_code <= frame_code;
-
-  // The quotient bit is the sign of the new remainder.
+  // Before the division the register keeps the first frame's code of each
+  // pair, shifted in from DEC. The division shifts it out, and each step
+  // shifts in the sign of the new remainder as a quotient bit.
   always_ff @(posedge alpha_clock or negedge RST_N)
     if (!RST_N) alpha_found <= '0;
-    else        alpha_found <= {alpha_found[9:0], sum_low[9]};
+    else        alpha_found <= {alpha_found[9:0], calibrating ? DEC : sum_low[9]};
+
+  assign first_code = alpha_found[5:0];
 
   always_ff @(posedge preset_clock or negedge RST_N)
     if (!RST_N) preset <= '0;
