@@ -5,7 +5,7 @@ The sequencer measures w and the comparator offset o after reset, presets
 the LSB array against o in every input frame and corrects the LSB array's
 gain with alpha = 32 / w. The engine reuses the correction's accumulator
 for its sums and for the division, so its own state is small: the frame
-counters, the first frame's code of a pair, P and alpha.
+counters, P and alpha.
 
 Sequence
 --------
@@ -64,8 +64,10 @@ Field       Sum over the pairs    Start value  At the end
 
 Frame A adds its b to the low field and subtracts it from the high field.
 Frame B adds its b to both, unless one of the pair's codes hit the window;
-if only frame B hit, the first frame's b, kept in a 6-bit register, is taken
-back out. The window is accepted when the high field lies between 0 and 72,
+if only frame B hit, the first frame's b is taken back out. That b is
+shifted from DEC into the alpha register, which is idle until the division
+and shifts it out again there. ALPHA_OUT therefore shows working values until
+CAL_DONE rises. The window is accepted when the high field lies between 0 and 72,
 which is 16 w from 384 to 528, and the divisor d = 8 w then follows from the
 field by wiring.
 
@@ -96,9 +98,9 @@ preset.
 Gating and timing
 -----------------
 
-The engine's registers sit on four latch-based clock gates: the frame state
-(open in reset, hold-off, calibration and the divider frame), the first
-frame's code (one edge a pair), alpha (the eleven division steps) and P
+The engine's registers sit on three latch-based clock gates: the frame
+state (open in reset, hold-off, calibration and the divider frame), alpha
+(the last six cycles of every A frame and the eleven division steps) and P
 (one edge). With CAL_EN low every gate is closed after the release, so in
 ``whole_tt`` only the added logic around the accumulator switches.
 
@@ -110,11 +112,11 @@ check.
 Results
 -------
 
-``make rtl`` on 2026-12-24 gave 593 kit cells and 6110 transistors, against
+``make rtl`` on 2026-12-24 gave 577 kit cells and 5832 transistors, against
 365 cells and 3604 + 24 = 3628 transistors for the sequencer before the
-engine (the 24 are the buffers on OFFSET_OUT). The engine adds 31
-flip-flops (992 transistors), 4 latches with their AND gates (96) and about
-1390 transistors of logic.
+engine (the 24 are the buffers on OFFSET_OUT). The engine adds 25
+flip-flops (800 transistors), 3 latches with their AND gates (72) and about
+1330 transistors of logic.
 
 ``make rtl_tb`` and ``make netlist_tb`` on 2026-12-24 (RTL and kit-cell
 netlist in Icarus, with a behavioural stand-in for the analog side and no
@@ -140,9 +142,8 @@ within one code of the ideal in every case.
 What is left
 ------------
 
-The engine adds 2482 transistors against the budget of 1500. The flip-flops
-alone take 992 of them, and the largest pieces of logic are the
+The engine adds 2204 transistors against the budget of 1500. The flip-flops
+alone take 800 of them, and the largest pieces of logic are the
 accumulator's second base (the undoubled sum for calibration and the held
-divisor, about 360), the preset path (about 270) and the sums' operand and
-window logic (about 210). The design note "Calibration engine over its
+divisor, about 300) and the preset path with its negation. The design note "Calibration engine over its
 transistor budget" has the figures and the options.
