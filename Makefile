@@ -70,6 +70,11 @@ netlist_tb: benches/sar_sequencer_tb.sv $(RTL_BUILD)/sar_sequencer.json
 logic_reset:
 	$(PYTHON) benches/logic_reset.py
 
+# SEQUENCER THROUGH THE STOCK OPENROAD FLOW
+.PHONY: flow
+flow:
+	$(PYTHON) flow/run.py
+
 # BLOCK BENCHES AT THE CROSSINGS
 # Outside CI. Each crossing gets its own run folders, so signoff judges the rows
 # at that crossing alone, and a failed crossing still leaves its log. Only the

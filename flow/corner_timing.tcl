@@ -1,0 +1,37 @@
+# One Liberty corner a session, so that the forwarded clock's latency and the
+# data it meets come from the same corner.
+set results $::env(SEQUENCER_RESULTS)
+set corner  $::env(SEQUENCER_CORNER)
+
+read_liberty $::env(SEQUENCER_LIBERTY)
+read_db $results/6_final.odb
+read_spef $results/6_final.spef
+
+set ::clock_tree_built 1
+read_sdc $::env(SEQUENCER_SDC)
+
+# The SDC sets the port loads, which are timed only after the SPEF is read again.
+read_spef $results/6_final.spef
+
+# CHECKS
+check_setup -verbose
+puts "setup_slack_${corner}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
+puts "hold_slack_${corner}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
+
+report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -fields {slew cap input_pins} -digits 3
+report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -fields {slew cap input_pins} -digits 3
+report_check_types -max_slew -max_capacitance -max_fanout -violators
+
+# SIZE
+set block [ord::get_db_block]
+set cells 0
+foreach instance [$block getInsts] {
+  set master [$instance getMaster]
+  if {[$master getType] eq "CORE" && ![string match "*decap*" [$master getName]]} { incr cells }
+}
+set micron [[$block getDb] getDbuPerMicron]
+set core [$block getCoreArea]
+set die [$block getDieArea]
+puts "cells = $cells"
+puts "core_area_um2 = [format %.1f [expr {double([$core dx]) * [$core dy] / $micron / $micron}]]"
+puts "die_area_um2 = [format %.1f [expr {double([$die dx]) * [$die dy] / $micron / $micron}]]"
