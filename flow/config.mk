@@ -7,6 +7,7 @@ export PLATFORM        = ihp-sg13g2
 
 export VERILOG_FILES      = $(SEQUENCER_FLOW)/../rtl/sar_sequencer.sv
 export SYNTH_HDL_FRONTEND = slang
+export ABC_AREA           = 1
 export SDC_FILE           = $(SEQUENCER_FLOW)/sar_sequencer.sdc
 export SEQUENCER_SDC      = $(SEQUENCER_FLOW)/sar_sequencer.sdc
 
@@ -33,3 +34,7 @@ export CTS_BUF_DISTANCE  = 50
 # timing is repaired there instead of in the stock step.
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(SEQUENCER_FLOW)/post_cts.tcl
+
+# ROUTING
+export MAKE_TRACKS   = $(SEQUENCER_FLOW)/tracks.tcl
+export FASTROUTE_TCL = $(SEQUENCER_FLOW)/global_route.tcl
