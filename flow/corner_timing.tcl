@@ -18,6 +18,13 @@ check_setup -verbose
 puts "setup_slack_${corner}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
 puts "hold_slack_${corner}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 
+# CLKC GATE
+# The SDC finds the gate behind CLKC and leaves its enable pin in gate_enable.
+foreach {kind delay} {setup max hold min} {
+  set path [find_timing_paths -through $gate_enable -path_delay $delay]
+  puts "clkc_gate_${kind}_${corner}_ns = [format %.4f [get_property $path slack]]"
+}
+
 report_checks -path_delay max -group_path_count 5 -format full_clock_expanded -fields {slew cap input_pins} -digits 3
 report_checks -path_delay min -group_path_count 5 -format full_clock_expanded -fields {slew cap input_pins} -digits 3
 report_check_types -max_slew -max_capacitance -max_fanout -violators

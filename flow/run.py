@@ -46,7 +46,8 @@ def corner_figures(log, corner):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    needed = [f"setup_slack_{corner}_ns", f"hold_slack_{corner}_ns", "cells", "core_area_um2", "die_area_um2"]
+    needed = [f"{kind}_{corner}_ns" for kind in ("setup_slack", "hold_slack", "clkc_gate_setup", "clkc_gate_hold")]
+    needed += ["cells", "core_area_um2", "die_area_um2"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise ValueError(f"the {corner} timing log lacks {', '.join(missing)}")
@@ -107,9 +108,9 @@ def main():
     print(f"violations = {violations}")
     print(f"setup_slack_ns = {worst(figures, 'setup'):.4f}")
     print(f"hold_slack_ns = {worst(figures, 'hold'):.4f}")
-    for kind in ("setup", "hold"):
+    for kind in ("setup_slack", "hold_slack", "clkc_gate_setup", "clkc_gate_hold"):
         for corner in CORNERS:
-            print(f"{kind}_slack_{corner}_ns = {figures[f'{kind}_slack_{corner}_ns']:.4f}")
+            print(f"{kind}_{corner}_ns = {figures[f'{kind}_{corner}_ns']:.4f}")
     print(f"cells = {int(figures['cells'])}")
     print(f"core_area_um2 = {figures['core_area_um2']:.1f}")
     print(f"die_area_um2 = {figures['die_area_um2']:.1f}")

@@ -13,6 +13,8 @@ SLOW_LOG = """\
 [INFO ODB-0227] LEF file: sg13g2_stdcell.lef
 setup_slack_slow_ns = -0.0468
 hold_slack_slow_ns = 0.3194
+clkc_gate_setup_slow_ns = 14.2200
+clkc_gate_hold_slow_ns = 0.9400
 Startpoint: converting (rising edge-triggered flip-flop clocked by CLK)
                              -0.047   slack (VIOLATED)
 cells = 597
@@ -63,6 +65,7 @@ def test_corner_figures_read_from_timing_log():
     figures = flow_run.corner_figures(SLOW_LOG, "slow")
     assert figures["setup_slack_slow_ns"] == pytest.approx(-0.0468)
     assert figures["hold_slack_slow_ns"] == pytest.approx(0.3194)
+    assert figures["clkc_gate_hold_slow_ns"] == pytest.approx(0.94)
     assert figures["cells"] == 597
     assert figures["die_area_um2"] == pytest.approx(28820.2)
 
