@@ -1,8 +1,8 @@
-# One Liberty corner a session, so that the forwarded clock's latency and the
-# data it meets come from the same corner.
 set results $::env(SEQUENCER_RESULTS)
 set corner  $::env(SEQUENCER_CORNER)
 
+# One Liberty corner a session, so that the forwarded clock's latency and the
+# data it meets come from the same corner.
 read_liberty $::env(SEQUENCER_LIBERTY)
 read_db $results/6_final.odb
 read_spef $results/6_final.spef

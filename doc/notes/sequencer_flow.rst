@@ -126,6 +126,13 @@ detailed routing.
 On the same layout, the scratch SDC that times CLKC as data (above) reads a
 hold slack of -0.111 ns at fast and -0.189 ns at slow.
 
+The calibration engine will gate the clock of its registers with a latch.
+A scratch copy of the RTL whose correction register was clocked through
+such a gate (a latch open while CLK is low, and an AND with CLK) ran through
+the same script on 2026-12-24 without a change to ``flow/``: no routing
+violation, setup slack 1.888 ns at slow, hold slack 0.105 ns at fast and 575
+cells. OpenSTA inferred the gating check on that AND by itself.
+
 What is open
 ------------
 
