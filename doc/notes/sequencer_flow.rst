@@ -71,12 +71,8 @@ CLKC
 
 CLKC is CLK gated by the flip-flop ``converting`` (``converting & ~CLK``).
 Timed as a data output against the registers' mean clock arrival, its hold
-fails, because the CLK edge reaches the
-port through the gate before it reaches the registers through the tree. A
-scratch copy of the SDC that does so fails hold on the layout below (see
-Results). That check has no circuit behind it. CLKC falls with the
-rising edge that captures DEC, the comparator's SR latch keeps DEC through
-its reset, and nothing downstream of the comparator samples CLKC as data.
+fails by 0.1 to 0.2 ns in a comparison that has no circuit behind it
+(design note "CLKC hold against the registers' clock").
 
 CLKC is therefore a generated clock on its port (``-combinational
 -invert`` from CLK), and DEC and the DAC outputs are timed against it, so
@@ -122,9 +118,6 @@ took the rest. Before the tracks followed
 the cells' grid and synthesis mapped for area, the same bench took 4 min
 42 s, with 596 cells, a die of 30543 um2, and 67 s of global and 154 s of
 detailed routing.
-
-On the same layout, the scratch SDC that times CLKC as data (above) reads a
-hold slack of -0.111 ns at fast and -0.189 ns at slow.
 
 The calibration engine will gate the clock of its registers with a latch.
 A scratch copy of the RTL whose correction register was clocked through
