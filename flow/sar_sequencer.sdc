@@ -9,7 +9,7 @@ set_clock_uncertainty -hold 0.05 [get_clocks CLK]
 # CLKC is CLK gated by converting and clocks the comparator, so it is a
 # forwarded clock that rises on the falling CLK edge. Its latency is traced
 # through the gate alone (-combinational), because a latency traced through
-# the converting register would be about 1 ns too long.
+# the converting register would add the register's clock-to-output.
 create_generated_clock -name CLKC -source [get_ports CLK] -combinational -invert [get_ports CLKC]
 
 # DERATES
@@ -34,9 +34,9 @@ set_load 0.010 $chip_outputs       ;# chip logic beside the macro
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival CLK]
 
-# The comparator decides within 5 ns of CLKC's rise, and its buf_2 and the
-# buf_1 on DEC add 0.5 ns at the slow corner. The correction's adder must
-# settle before the next rising CLK edge, half a cycle after the strobe.
+# The comparator decides within 5 ns of CLKC's rise, and 0.5 ns is allowed
+# for its buf_2 and the buf_1 on DEC. The correction's adder must settle
+# before the next rising CLK edge, half a cycle after the strobe.
 set_input_delay -clock CLKC -max 5.5 [get_ports DEC]
 set_input_delay -clock CLKC -min 0.1 [get_ports DEC]
 

@@ -53,7 +53,7 @@ falling CLK edge, and the DAC moves on the rising edge.
 Ports                                                  Neighbour                                  Budget
 =====================================================  =========================================  ==================================================
 DEC                                                    comparator's SR latch through a buf_1       5.5 ns after CLKC's rise (5 ns decision, 0.5 ns
-                                                                                                   for the buffers), at least 0.1 ns
+                                                                                                   allowed for the buffers), at least 0.1 ns
 SAMPLE, UP_M, DN_M, UP_L, DN_L                         buf_2, then the drivers                    12 ns before the next CLKC rise, held 5 ns after it
 TOPRST                                                 buf_2, then the top reset                  before the next rising CLK edge
 CLKC                                                   buf_2, then the comparator                 generated clock (below)
