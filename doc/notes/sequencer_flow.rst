@@ -90,7 +90,7 @@ Results
 -------
 
 The figures below are from ``signoff sim signoff/mbascal.toml flow --corner
-tt`` on 2026-12-24 (04:59 UTC), on the sequencer without its calibration
+tt`` on 2026-12-24 (05:07 UTC), on the sequencer without its calibration
 engine. They come from the routed layout with the flow's extracted SPEF,
 timed one Liberty corner at a time.
 
@@ -112,9 +112,10 @@ CLKC gate, enable after CLK rises      1.067 ns     0.418 ns
   DEC reaches the correction's registers with 6.24 ns to spare at slow.
 - The worst hold is on DOUT_VALID against the chip's logic at fast.
 
-The bench took 1 min 43 s. The flow's make run took 101 s, of which its
-steps logged 63 s (39 s of detailed routing), and the two timing sessions
-took the rest. Before the tracks followed
+The bench took 1 min 48 s. The flow's make run took 106 s, of which its
+steps logged 66 s (40 s of detailed routing), and the two timing sessions
+took the rest. An earlier run of the same tree (04:59 UTC) gave the same
+figures in 1 min 43 s. Before the tracks followed
 the cells' grid and synthesis mapped for area, the same bench took 4 min
 42 s, with 596 cells, a die of 30543 um2, and 67 s of global and 154 s of
 detailed routing.
