@@ -115,8 +115,8 @@ CLKC gate, enable after CLK rises      1.067 ns     0.418 ns
 The bench took 1 min 48 s. The flow's make run took 106 s, of which its
 steps logged 66 s (40 s of detailed routing), and the two timing sessions
 took the rest. A run at 04:59 UTC, before two SDC comments were reworded,
-figures in 1 min 43 s. Before the tracks followed
-the cells' grid and synthesis mapped for area, the same bench took 4 min
+gave the same figures in 1 min 43 s. Before the tracks followed the cells'
+grid and synthesis mapped for area, the same bench took 4 min
 42 s, with 596 cells, a die of 30543 um2, and 67 s of global and 154 s of
 detailed routing.
 
