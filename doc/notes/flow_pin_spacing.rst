@@ -36,8 +36,9 @@ Fix
 ---
 
 ``CORE_MARGIN = 20`` in ``flow/config.mk`` leaves 3.5 um between the ring
-and the die edge. The next run routed with no violation after three
-iterations, and the die grew from 28820 um2 to 30543 um2.
+and the die edge. The next run, still with the stock tracks and synthesis
+for speed, routed with no violation after three iterations, and the die
+grew from 28820 um2 to 30543 um2.
 
 What is left
 ------------
