@@ -15,7 +15,25 @@ read_spef $results/6_final.spef
 
 # CHECKS
 check_setup -verbose
-puts "setup_slack_${corner}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd max]]]"
+# A clock gate's latch that borrows reports zero slack at its D pin, and
+# what it borrows is checked again at the gate. Such a check is left out of
+# the worst setup slack and printed alone; a latch that misses stays in.
+set setup_worst 1e30
+set borrowing {}
+foreach path [find_timing_paths -path_delay max -group_path_count 100000 -endpoint_path_count 1] {
+  set slack [get_property $path slack]
+  if {[$path is_latch_check] && $slack >= 0} {
+    lappend borrowing [get_full_name [get_property $path endpoint]]
+    continue
+  }
+  set setup_worst [expr {min($setup_worst, $slack)}]
+}
+# get_property gives the slack in ns already. With no path timed nothing is
+# printed, so the bench fails.
+if {$setup_worst < 1e30} {
+  puts "setup_slack_${corner}_ns = [format %.4f $setup_worst]"
+}
+puts "latches_borrowing_${corner} = [llength $borrowing]"
 puts "hold_slack_${corner}_ns = [format %.4f [sta::time_sta_ui [sta::worst_slack_cmd min]]]"
 
 # CLKC GATE

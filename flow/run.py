@@ -47,7 +47,7 @@ def corner_figures(log, corner):
         if match:
             figures[match.group(1)] = float(match.group(2))
     needed = [f"{kind}_{corner}_ns" for kind in ("setup_slack", "hold_slack", "clkc_gate_setup", "clkc_gate_hold")]
-    needed += ["cells", "core_area_um2", "die_area_um2"]
+    needed += [f"latches_borrowing_{corner}", "cells", "core_area_um2", "die_area_um2"]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise ValueError(f"the {corner} timing log lacks {', '.join(missing)}")
@@ -111,6 +111,8 @@ def main():
     for kind in ("setup_slack", "hold_slack", "clkc_gate_setup", "clkc_gate_hold"):
         for corner in CORNERS:
             print(f"{kind}_{corner}_ns = {figures[f'{kind}_{corner}_ns']:.4f}")
+    for corner in CORNERS:
+        print(f"latches_borrowing_{corner} = {int(figures[f'latches_borrowing_{corner}'])}")
     print(f"cells = {int(figures['cells'])}")
     print(f"core_area_um2 = {figures['core_area_um2']:.1f}")
     print(f"die_area_um2 = {figures['die_area_um2']:.1f}")

@@ -15,6 +15,7 @@ setup_slack_slow_ns = -0.0468
 hold_slack_slow_ns = 0.3194
 clkc_gate_setup_slow_ns = 14.2200
 clkc_gate_hold_slow_ns = 0.9400
+latches_borrowing_slow = 1
 Startpoint: converting (rising edge-triggered flip-flop clocked by CLK)
                              -0.047   slack (VIOLATED)
 cells = 597
@@ -78,6 +79,12 @@ def test_corner_figures_need_their_own_corner():
 def test_corner_figures_missing_slack_fails():
     log = SLOW_LOG.replace("hold_slack_slow_ns = 0.3194\n", "")
     with pytest.raises(ValueError, match="hold_slack_slow_ns"):
+        flow_run.corner_figures(log, "slow")
+
+
+def test_corner_figures_need_the_latch_count():
+    log = SLOW_LOG.replace("latches_borrowing_slow = 1\n", "")
+    with pytest.raises(ValueError, match="latches_borrowing_slow"):
         flow_run.corner_figures(log, "slow")
 
 
