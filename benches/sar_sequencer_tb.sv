@@ -93,7 +93,6 @@ module sar_sequencer_tb;
   int          run_frames;
   int          words_seen;
   int          clamped_low, clamped_high;
-  logic [9:0]  held_word;
 
   task automatic check_outputs(input int frame, input int cycle, input int half);
     logic        expect_bit;
@@ -112,11 +111,11 @@ module sar_sequencer_tb;
       if (up_bit !== (moved && frame_decisions[j]) || down_bit !== (moved && !frame_decisions[j]))
         fail($sformatf("capacitor %0d UP %b DN %b in cycle %0d.%0d", j, up_bit, down_bit, cycle, half));
     end
-    expect_bit = frame >= 1 && cycle == 1;
+    expect_bit = frame >= 1 && cycle == 0;
     if (DOUT_VALID !== expect_bit) fail($sformatf("DOUT_VALID = %b in cycle %0d.%0d", DOUT_VALID, cycle, half));
-    if (frame >= 1 && cycle == 1 && half == 0) held_word = 10'(reference_word(sent[frame - 1], alphas[frame - 1]));
-    if (DOUT !== held_word)
-      fail($sformatf("DOUT = %0d, expected %0d, frame %0d cycle %0d", DOUT, held_word, frame, cycle));
+    if (expect_bit && DOUT !== 10'(reference_word(sent[frame - 1], alphas[frame - 1])))
+      fail($sformatf("DOUT = %0d, expected %0d, frame %0d cycle %0d.%0d", DOUT,
+                     reference_word(sent[frame - 1], alphas[frame - 1]), frame, cycle, half));
     if (CAL_DONE !== 1'b0) fail("CAL_DONE is not low");
     if (ALPHA_OUT !== ALPHA_IN) fail("ALPHA_OUT differs from ALPHA_IN");
   endtask
@@ -126,7 +125,6 @@ module sar_sequencer_tb;
   // their patterns (pattern mode) or their inputs (residue mode).
   task automatic run(input int frames, input bit residue_mode);
     run_frames = frames;
-    held_word = '0;
 
     @(negedge CLK);
     RST_N = 1'b0;
@@ -209,7 +207,7 @@ module sar_sequencer_tb;
     RST_N = 1'b0;
     #1000;
     if (SAMPLE !== 1'b1 || TOPRST !== 1'b1 || CLKC !== 1'b0 || UP_M !== '0 || DN_M !== '0 ||
-        UP_L !== '0 || DN_L !== '0 || DOUT !== '0 || DOUT_VALID !== 1'b0)
+        UP_L !== '0 || DN_L !== '0 || $isunknown(DOUT) || DOUT_VALID !== 1'b0)
       fail("outputs not at their reset values within 1 ns of RST_N falling");
   endtask
 
@@ -358,7 +356,7 @@ module sar_sequencer_tb;
       fail($sformatf("frame %0d (%c) cycle %0d.%0d: UP_M %b DN_M %b UP_L %b DN_L %b, expected %b %b %b %b",
                      frame, kind, cycle, half, UP_M, DN_M, UP_L, DN_L, up_m, dn_m, up_l, dn_l));
 
-    if (DOUT_VALID !== (cycle == 1 && frame >= 1 && frame_kind(frame - 1) == "I"))
+    if (DOUT_VALID !== (cycle == 0 && frame >= 1 && frame_kind(frame - 1) == "I"))
       fail($sformatf("frame %0d (%c): DOUT_VALID = %b in cycle %0d.%0d", frame, kind, DOUT_VALID, cycle, half));
     if (CAL_DONE !== (run_calibrated && kind == "I" && frame >= schedule.len()))
       fail($sformatf("frame %0d (%c): CAL_DONE = %b in cycle %0d.%0d", frame, kind, CAL_DONE, cycle, half));
@@ -367,6 +365,12 @@ module sar_sequencer_tb;
                      ALPHA_OUT, $signed(OFFSET_OUT), run_alpha, run_preset));
     if (!run_calibrated && (ALPHA_OUT !== ALPHA_IN || OFFSET_OUT !== OFFSET_IN))
       fail("ALPHA_OUT or OFFSET_OUT differs from its input with CAL_EN low");
+  endtask
+
+  // The word taken at the start of the DOUT_VALID cycle must hold to its end.
+  task automatic check_word_held(input int frame, input int cycle);
+    if (cycle == 0 && frame >= 1 && DOUT_VALID === 1'b1 && DOUT !== 10'(run_words[frame - 1]))
+      fail($sformatf("frame %0d: DOUT changed from %0d to %0d while DOUT_VALID is high", frame, run_words[frame - 1], DOUT));
   endtask
 
   // A calibrated run expects run_alpha and run_preset from the reference. A
@@ -401,8 +405,9 @@ module sar_sequencer_tb;
       for (int cycle = 0; cycle < 16; cycle++) begin
         if (stuck_level >= 0) stuck_dec = (frame >= stuck_from && frame <= stuck_to) ? stuck_level : -1;
         #3000 check_stand_in(frame, cycle, 0, decisions);
-        if (cycle == 1 && DOUT_VALID === 1'b1) run_words[frame - 1] = DOUT;
+        if (cycle == 0 && frame >= 1 && DOUT_VALID === 1'b1) run_words[frame - 1] = DOUT;
         #(HALF - 4000) check_stand_in(frame, cycle, 0, decisions);
+        check_word_held(frame, cycle);
         @(negedge CLK);
         #2000;
         if (cycle >= 5) begin
@@ -410,7 +415,9 @@ module sar_sequencer_tb;
           decisions[cycle - 5] = DEC;
         end
         #1000 check_stand_in(frame, cycle, 1, decisions);
+        check_word_held(frame, cycle);
         #(HALF - 4000) check_stand_in(frame, cycle, 1, decisions);
+        check_word_held(frame, cycle);
         @(posedge CLK);
       end
       run_decisions[frame] = decisions;
@@ -452,7 +459,7 @@ module sar_sequencer_tb;
     #(PERIOD / 3) RST_N = 1'b0;
     #1000;
     if (SAMPLE !== 1'b1 || TOPRST !== 1'b1 || CLKC !== 1'b0 || UP_M !== '0 || DN_M !== '0 ||
-        UP_L !== '0 || DN_L !== '0 || DOUT !== '0 || DOUT_VALID !== 1'b0 || CAL_DONE !== 1'b0)
+        UP_L !== '0 || DN_L !== '0 || $isunknown(DOUT) || DOUT_VALID !== 1'b0 || CAL_DONE !== 1'b0)
       fail("outputs not at their reset values within 1 ns of RST_N falling in mid-frame");
   endtask
 

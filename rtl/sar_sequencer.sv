@@ -334,20 +334,15 @@ module sar_sequencer (
   assign word_clamped = word < 0 ? 10'd0 : word > 12'sd1023 ? 10'd1023 : word[9:0];
 
   // OUTPUT WORD
-  // Only input frames give a word. The divider frame's word is dropped,
-  // because alpha is not ready before its accumulation starts.
-  logic have_word;           // the last frame was an input frame
+  // DOUT is the clamped word itself, valid in cycle 0 after each input frame
+  // while the accumulator and s0 to s4 still hold it, and free to change in
+  // every other cycle. The divider frame's word is dropped, because alpha is
+  // not ready before its accumulation starts.
+  assign DOUT = word_clamped;
 
   always_ff @(posedge CLK or negedge reset_n)
-    if (!reset_n) begin
-      have_word  <= 1'b0;
-      DOUT       <= '0;
-      DOUT_VALID <= 1'b0;
-    end else begin
-      if (frame_end) have_word <= !calibrating && !dividing;
-      DOUT_VALID <= (cycle == 4'd0) & have_word;
-      if (cycle == 4'd0 && have_word) DOUT <= word_clamped;
-    end
+    if (!reset_n) DOUT_VALID <= 1'b0;
+    else          DOUT_VALID <= frame_end && !calibrating && !dividing;
 
 endmodule
 
