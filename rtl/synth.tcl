@@ -9,7 +9,14 @@ yosys hierarchy -check -top sar_sequencer
 # MAP TO KIT CELLS
 yosys synth -top sar_sequencer -flatten
 yosys dfflibmap -liberty $liberty
-yosys abc -liberty $liberty
+
+# The gates on CLK and those that drive UP_M and DN_M are mapped on their own.
+# The area script otherwise builds a DAC output as a NOR of inverted
+# flip-flop outputs, which can pulse, and puts an inverter into the gated
+# clocks.
+yosys select -set kept_gates w:UP_M w:DN_M %u %ci1 w:CLK %co1 %u c:* %i
+yosys abc -liberty $liberty -script {+strash;dc2;dch,-f;amap} c:* @kept_gates %d
+yosys abc -liberty $liberty @kept_gates
 yosys opt_clean -purge
 
 # CONSTANTS AND FEEDTHROUGHS
