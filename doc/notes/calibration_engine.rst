@@ -84,6 +84,27 @@ ALPHA_OUT's eleven bits. The accumulator is back in conversion use from
 cycle 11, so the divider frame's word is dropped and the next frame is the
 first with a word.
 
+Output word
+-----------
+
+DOUT has no register of its own. It is the clamped word, formed from the
+accumulator and the MSB array's decisions s0 to s4, and both hold from the
+edge that ends cycle 15 to the edge that ends cycle 0 of the next frame.
+DOUT_VALID is one flip-flop, set at the edge that ends cycle 15 of an input
+frame other than the divider frame.
+
+======================  ===============================================
+Signal                  Timing
+======================  ===============================================
+DOUT_VALID              high for cycle 0 of the frame after the sample
+DOUT                    the word while DOUT_VALID is high, changes in other cycles
+======================  ===============================================
+
+The chip's logic must take DOUT at the rising edge that ends the DOUT_VALID
+cycle. DOUT changes a clock-to-output delay after that edge, as any
+registered output would. While reset is held DOUT shows 16, since the
+accumulator and the decisions are cleared.
+
 Preset
 ------
 
@@ -112,16 +133,22 @@ check.
 Results
 -------
 
-``make rtl`` on 2026-12-24 gave 577 kit cells and 5832 transistors, against
+``make rtl`` on 2026-12-24 gave 557 kit cells and 5096 transistors, against
 365 cells and 3604 + 24 = 3628 transistors for the sequencer before the
-engine (the 24 are the buffers on OFFSET_OUT). The engine adds 25
-flip-flops (800 transistors), 3 latches with their AND gates (72) and about
-1330 transistors of logic.
+engine (the 24 are the buffers on OFFSET_OUT). The sequencer has 72
+flip-flops and 3 latches. Before DOUT lost its register and the mapping
+went to area the count was 5832 in 577 cells. The design note "Calibration
+engine over its transistor budget" lists each step.
 
-``make rtl_tb`` and ``make netlist_tb`` on 2026-12-24 (RTL and kit-cell
-netlist in Icarus, with a behavioural stand-in for the analog side and no
-noise) both printed ``checks = 494716``, ``words = 7378`` and
-``failures = 0``. The calibration cases printed:
+``make rtl_tb`` and ``make netlist_tb`` on 2026-12-24 (RTL and the
+5096-transistor kit-cell netlist in Icarus, with a behavioural stand-in for
+the analog side and no noise) both printed ``checks = 494716``,
+``words = 7378`` and ``failures = 0``. The testbench reads each word in
+cycle 0, checks that it holds through that cycle and compares it with the
+reference word, and the divider frame must give no DOUT_VALID.
+``make logic_reset`` printed ``unknown_outputs = 0``.
+
+The calibration cases printed:
 
 =====================  ==========  ============  =====
 Case                   o (codes)   ALPHA_OUT     P
@@ -142,8 +169,9 @@ within one code of the ideal in every case.
 What is left
 ------------
 
-The engine adds 2204 transistors against the budget of 1500. The flip-flops
-alone take 800 of them, and the largest pieces of logic are the
-accumulator's second base (the undoubled sum for calibration and the held
-divisor, about 300) and the preset path with its negation. The design note "Calibration engine over its
-transistor budget" has the figures and the options.
+The engine adds 1468 transistors against the 3628 before it, within the
+budget of 1500. On the same area mapping the sequencer without the engine
+has 3546, so like for like the engine is 50 over. The flip-flops take 800
+of its share, and the largest pieces of logic are the accumulator's second
+base and the preset path with its negation. The flow's setup check and
+``whole_tt`` have not been run on this netlist.

@@ -3,7 +3,8 @@ Calibration engine over its transistor budget
 
 The calibration engine may add at most 1500 transistors to the sequencer's
 kit-cell netlist, because every cell is simulated on transistors in
-``whole_tt``. It adds 2204.
+``whole_tt``. After the first round below it still added 2204, and after the
+second it adds 1468.
 
 What was seen
 -------------
@@ -24,8 +25,8 @@ sums and a held divisor (about 300 transistors in a trial without it), the
 preset path with its negation (about 100 for the negation alone) and the
 sums' operand and window logic.
 
-Fix
----
+First round
+-----------
 
 - The registers that load rarely (alpha and P) sit behind their own clock
   gates in place of enable multiplexers.
@@ -40,21 +41,67 @@ Fix
 ``make rtl`` then printed ``transistors = 5832`` in 577 cells, with 25
 flip-flops of the engine's own.
 
+That left the engine 704 transistors over its budget. Two trials on the
+6110-transistor version had pointed at the rest. Dropping the DOUT register
+gave 5776 (334 fewer), and the area script ``dc2; dch -f; map -a`` gave 106
+fewer but mapped the DAC outputs as a NOR of two inverted flip-flop outputs.
+
+Second round
+------------
+
+We dropped the DOUT register first, then mapped for area. Each attempt was
+judged by ``make rtl`` on 2026-12-24 (kit-cell netlist, the engine included),
+and a mapping was kept only if every DAC output stayed one gate on
+flip-flops and every clock gate stayed an AND of CLK and its latch. Both
+were checked by listing the driver of each output and clock pin, and that
+driver's inputs, in ``build/rtl/sar_sequencer.json``.
+
+=====================================================  ======  ===========  ==========
+Attempt                                                Cells   Transistors  Kept
+=====================================================  ======  ===========  ==========
+start of this round                                    577     5832
+DOUT register and the word flag dropped                554     5458         yes
+``dc2; dch -f; map -a`` on the whole design            616     5302         no
+the same, DAC output gates mapped on their own         610     5302         no
+``dc2; dch -f; amap``, DAC output gates on their own   563     5118         no
+the same, gates on CLK also on their own               557     5096         yes
+``dc2; dc2; dch -f; amap``, both sets on their own     566     5096         no
+``dch -f; amap``, both sets on their own               556     5112         no
+frame state in two flip-flops, CAL_DONE as their AND   578     5116         no
+=====================================================  ======  ===========  ==========
+
+- DOUT is now the clamped word itself, taken from the accumulator and s0 to
+  s4, which hold through cycle 0 of the next frame. DOUT_VALID is registered
+  at the edge that ends cycle 15 of an input frame, so it is high for cycle
+  0 after that frame and is still one flip-flop. This removed 11 flip-flops
+  (the ten DOUT bits and the word flag) and the load multiplexers.
+- The area scripts build UP_M bits as a NOR of two inverted flip-flop
+  outputs, and ``amap`` turns each clock gate into a NOR2B on an inverted CLK
+  and puts a buffer after the inverter of the falling-edge clock. Both would
+  add a gate between a flip-flop and an output or a clock pin, so
+  ``rtl/synth.tcl`` now maps the gates on CLK and the drivers of UP_M and DN_M
+  in a second, plain ABC pass. After it those gates are as before (AND2 on
+  CLK and the latch, NOR2B on CLK for CLKC, one AND per MSB-array output).
+- Packing the frame state into two flip-flops saved one flip-flop but cost
+  more in decoding, so it was not kept.
+
+The sequencer now has 72 flip-flops and 3 latches, against 83 and 3 at the
+start of this round. ``make rtl_tb``, ``make netlist_tb`` and
+``make logic_reset`` passed on the kept netlist (see the design note
+"Calibration engine in the sequencer" for the figures).
+
 What is left
 ------------
 
-The engine is 704 transistors over its budget. Trials that removed one
-piece at a time moved the count by up to 60 transistors in either direction
-for the same logic, because ABC maps the whole design again, so small
-savings can't be judged one at a time.
+``make rtl`` prints 5096 transistors in 557 cells, so the engine adds 1468
+against the 3628 of the sequencer before it, within the budget of 1500. Part
+of that comes from the area mapping, which also takes the sequencer without
+the engine (its source before the engine was merged, through the new
+``rtl/synth.tcl``) from 3628 to 3546 transistors. On the same mapping the engine adds
+1550, which is 50 over.
 
-The DOUT register is the one large piece that could go, since DOUT need
-only be valid in the cycle of DOUT_VALID. A trial that dropped it from the
-6110-transistor version gave 5776 (334 fewer). The word's inputs would then
-also have to hold through cycle 1, which that trial did not do, and DOUT
-would change between words.
-
-An area script for ABC (``dc2; dch -f; map -a``) took another 106
-transistors off the 6110-transistor version in a trial, and netlist_tb still
-passed, but it maps the DAC outputs as a NOR of two inverted flip-flop
-outputs, so it is not adopted.
+Trials that change one piece still move the count by up to 60 transistors
+either way, so a saving of that size can't be confirmed from one count. The
+area mapping may lengthen the DEC path at the edge that ends cycle 15, which
+the flow's setup check has to confirm, and ``whole_tt`` has not been run on
+the smaller netlist.
