@@ -173,5 +173,6 @@ The engine adds 1468 transistors against the 3628 before it, within the
 budget of 1500. On the same area mapping the sequencer without the engine
 has 3546, so like for like the engine is 50 over. The flip-flops take 800
 of its share, and the largest pieces of logic are the accumulator's second
-base and the preset path with its negation. The flow's setup check and
-``whole_tt`` have not been run on this netlist.
+base and the preset path with its negation. ``whole_tt`` has not been run
+on this netlist, and no timing check covers it, since the flow maps the RTL
+with its own synthesis.

@@ -68,6 +68,8 @@ the same, gates on CLK also on their own               557     5096         yes
 ``dc2; dc2; dch -f; amap``, both sets on their own     566     5096         no
 ``dch -f; amap``, both sets on their own               556     5112         no
 frame state in two flip-flops, CAL_DONE as their AND   578     5116         no
+preset for the LSB array as AND-OR, not a multiplexer  561     5092         no
+word clamp from a 5-bit and a 7-bit sum                567     5146         no
 =====================================================  ======  ===========  ==========
 
 - DOUT is now the clamped word itself, taken from the accumulator and s0 to
@@ -83,7 +85,10 @@ frame state in two flip-flops, CAL_DONE as their AND   578     5116         no
   in a second, plain ABC pass. After it those gates are as before (AND2 on
   CLK and the latch, NOR2B on CLK for CLKC, one AND per MSB-array output).
 - Packing the frame state into two flip-flops saved one flip-flop but cost
-  more in decoding, so it was not kept.
+  more in decoding, so it was not kept. The last two rows rewrote a piece of
+  logic in a form that ABC might map more cheaply. The 4 transistors of the
+  AND-OR preset are within the mapping's scatter and rest on P being zero
+  until the division, so neither was kept.
 
 The sequencer now has 72 flip-flops and 3 latches, against 83 and 3 at the
 start of this round. ``make rtl_tb``, ``make netlist_tb`` and
@@ -102,6 +107,7 @@ the engine (its source before the engine was merged, through the new
 
 Trials that change one piece still move the count by up to 60 transistors
 either way, so a saving of that size can't be confirmed from one count. The
-area mapping may lengthen the DEC path at the edge that ends cycle 15, which
-the flow's setup check has to confirm, and ``whole_tt`` has not been run on
-the smaller netlist.
+area mapping may lengthen the DEC path at the edge that ends cycle 15. The
+flow maps the RTL with its own synthesis, so its setup check does not cover
+this netlist, and ``netlist_tb`` runs the kit cells with zero delays.
+``whole_tt`` has not been run on the smaller netlist.
