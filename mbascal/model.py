@@ -1,0 +1,298 @@
+"""Real-number model of the converter: parameters from the corner's netlists and comparator benches, run in Icarus."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mbascal import codes, linearity, netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+SOURCES = [ROOT / "model/mbascal_model.sv", ROOT / "rtl/sar_sequencer.sv"]
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+LINES = 12                    # BM4..BM0, BS, BL4..BL0, BT
+TOP_WIRE_F = 5e-15            # TOP to the comparator and the top reset, as in the core
+MIM_MISMATCH = 0.01           # sigma of a MIM's value times the square root of its area in um2
+CYCLES_PER_FRAME = 16
+CAL_CYCLES = 64 + 16 * 40     # hold-off and twenty pairs, room for repeated pairs and a restart
+SINE_POINTS = 8192
+SINE_CYCLES = 4093            # 999.3 kHz at 2 MS/s, prime to the record
+SINE_DBFS = -1.0
+RAMP_PER_CODE = 16
+FORCED_OFFSETS_V = (8e-3, -8e-3)
+SEEDS = {"noise": 11, "ktc": 23, "mismatch": 1}
+FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+# ARRAY
+def array(netlist_text, header_text, top_load=0.0):
+    """Weights at TOP of the twelve lines and the TOP capacitance, with top_load farads more on TOP."""
+    dac = netlist.bridge(netlist_text, header_text)
+    weights = list(dac["weights"].values())
+    if len(weights) != LINES:
+        raise ValueError(f"{len(weights)} bottom-plate lines, not {LINES}")
+    top = dac["top"] + dac["ca"]
+    topl = dac["topl"] + dac["ca"]
+
+    # A load on TOP scales every weight alike, so w stays as bridge() has it.
+    scale = (top * topl - dac["ca"] ** 2) / ((top + top_load) * topl - dac["ca"] ** 2)
+    return {"weights": [weight * scale for weight in weights], "top_cap": top + top_load,
+            "w": dac["w"], "alpha": dac["alpha"]}
+
+
+def mismatched(netlist_text, seed, sigma=MIM_MISMATCH):
+    """The netlist with every cap_cmim scaled by its own draw of the kit's MIM mismatch."""
+    generator = np.random.default_rng(seed)
+    lines = []
+    for line in netlist.logical_lines(netlist_text):
+        words = line.split()
+        if len(words) > 3 and words[0].lower().startswith("x") and words[3].lower() == "cap_cmim":
+            params = {word.split("=", 1)[0].lower(): word for word in words[4:] if "=" in word}
+            if "w" not in params or "l" not in params:
+                raise ValueError(f"cap_cmim without w and l: {line}")
+            width = netlist.number(params["w"].split("=", 1)[1])
+            length = netlist.number(params["l"].split("=", 1)[1])
+            relative = sigma / math.sqrt(width * length * 1e12) * generator.standard_normal()
+
+            # Both sides grow by the square root, so the area follows the draw.
+            stretch = math.sqrt(1 + relative)
+            kept = [word for word in words[4:] if word.split("=", 1)[0].lower() not in ("w", "l")]
+            line = " ".join(words[:4] + [f"w={width * stretch:.6e}", f"l={length * stretch:.6e}"] + kept)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+# COMPARATOR
+def read_figures(text, names):
+    """Figures printed as name = value; each must be there once and be a finite number."""
+    found = {}
+    for name, value in FIGURE.findall(text):
+        if name in names:
+            if name in found:
+                raise ValueError(f"{name} printed twice")
+            found[name] = float(value)
+    for name in names:
+        if name not in found:
+            raise ValueError(f"no {name} in the output")
+        if not math.isfinite(found[name]):
+            raise ValueError(f"{name} is not a number: {found[name]}")
+    return found
+
+
+def spice(folder, bench, names):
+    """Run one comparator bench deck at the corner that signoff hands this command."""
+    body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)[1]
+    deck = folder / f"{bench}_run.sp"
+    deck.write_text("\n".join([
+        f"* {bench} at the corner, for the model",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        f".include {Path(os.environ['PDK_ROOT']) / STDCELLS}",
+    ]) + "\n" + body)
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, check=False)
+    log = result.stdout + result.stderr
+    (folder / f"{bench}_run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Tran.*aborted|doAnalyses", log, re.M):
+        raise RuntimeError(f"ngspice failed on {bench} (exit {result.returncode}); see {folder / bench}_run.log")
+    return read_figures(log, names)
+
+
+def comparator(folder):
+    """Trip point and noise of the comparator at this corner, in volts, and its input capacitance in farads.
+
+    The offset deck runs with no mismatch sample, so its trip point is the
+    nominal circuit's. The noise deck runs at the corner's own temperature."""
+    offset = spice(folder, "comparator_offset", ["offset_mv"])
+    noise = spice(folder, "comparator_noise", ["noise_uv", "input_cap_ff"])
+    return {"trip_point": offset["offset_mv"] * 1e-3, "noise_rms": noise["noise_uv"] * 1e-6,
+            "input_cap": noise["input_cap_ff"] * 1e-15}
+
+
+# PARAMETERS
+def parameters(side_p, side_n, found, temperature, vref, vcm, noise=True, cal_en=False,
+               alpha=None, offset_in=0, seeds=None):
+    """The model's parameter set; with noise off nothing is drawn."""
+    seeds = {**SEEDS, **(seeds or {})}
+    word = codes.alpha_word(alpha if alpha is not None else 32 / side_p["w"])
+    if not -31 <= offset_in <= 31:
+        raise ValueError(f"OFFSET_IN {offset_in} lies outside -31 to 31")
+    result = {
+        "top_cap_p": side_p["top_cap"], "top_cap_n": side_n["top_cap"], "temperature": temperature,
+        "vrefp": vref, "vcm": vcm, "vrefn": 0.0,
+        "trip_point": found["trip_point"], "noise_rms": found["noise_rms"] if noise else 0.0,
+        "noise_seed": seeds["noise"], "ktc_seed": seeds["ktc"], "ktc_noise": int(noise),
+        "cal_en": int(cal_en), "alpha_in": word, "offset_in": offset_in & 0x3F, "cycle_limit": 0,
+    }
+    for k in range(LINES):
+        result[f"weight_p_{k}"] = side_p["weights"][k]
+        result[f"weight_n_{k}"] = side_n["weights"][k]
+    return result
+
+
+def write_parameters(path, values):
+    with open(path, "w", encoding="utf-8") as handle:
+        for name, value in values.items():
+            handle.write(f"{name} {value!r}\n" if isinstance(value, float) else f"{name} {value}\n")
+
+
+# ICARUS
+def compile_model(folder):
+    """Compile the model and the sequencer once for this folder."""
+    image = Path(folder) / "mbascal_model.vvp"
+    if image.exists() and all(image.stat().st_mtime > source.stat().st_mtime for source in SOURCES):
+        return image
+    result = subprocess.run(["iverilog", "-g2012", "-o", str(image)] + [str(source) for source in SOURCES],
+                            capture_output=True, text=True, check=False)
+    if result.returncode != 0:
+        raise RuntimeError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return image
+
+
+def read_words(text, count):
+    """Words by input index, and the calibration outputs, from the model's word file."""
+    words, outputs = {}, {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "word":
+            index, word = int(fields[1]), int(fields[2])
+            if index in words or not 0 <= index < count or not 0 <= word < codes.CODES:
+                raise ValueError(f"unexpected word line: {line}")
+            words[index] = word
+        elif len(fields) == 2 and fields[0] in ("cal_done", "alpha_out", "offset_out", "cycles"):
+            outputs[fields[0]] = int(fields[1])
+        else:
+            raise ValueError(f"unread line in the word file: {line!r}")
+    for name in ("cal_done", "alpha_out", "offset_out", "cycles"):
+        if name not in outputs:
+            raise ValueError(f"the model wrote no {name}; did it finish?")
+    return words, outputs
+
+
+def run(folder, values, inputs, name="model"):
+    """Convert a list of differential inputs in volts; returns the codes and ALPHA_OUT, OFFSET_OUT.
+
+    A warm-up frame of the first input goes ahead, because the word of the
+    first input frame after calibration is dropped."""
+    folder = Path(folder)
+    inputs = [float(value) for value in inputs]
+    if not inputs or not all(math.isfinite(value) for value in inputs):
+        raise ValueError("need a non-empty list of finite inputs")
+    image = compile_model(folder)
+    values = dict(values)
+    frames = len(inputs) + 2
+    values["cycle_limit"] = (CAL_CYCLES if values["cal_en"] else 0) + 8 + CYCLES_PER_FRAME * frames
+    write_parameters(folder / f"{name}.parameters", values)
+    (folder / f"{name}.inputs").write_text("".join(f"{value!r}\n" for value in [inputs[0]] + inputs))
+    result = subprocess.run(["vvp", "-n", image.name, f"+parameters={name}.parameters", f"+inputs={name}.inputs",
+                             f"+words={name}.words"], cwd=folder, capture_output=True, text=True, check=False)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or "MODEL FAIL" in log or "FATAL" in log:
+        raise RuntimeError(f"the model failed (exit {result.returncode}): {log.strip()[-400:]}")
+    words, outputs = read_words((folder / f"{name}.words").read_text(), len(inputs) + 1)
+    missing = [k for k in range(1, len(inputs) + 1) if k not in words]
+    if missing:
+        raise ValueError(f"no word for {len(missing)} inputs, the first at index {missing[0]}")
+    offset = outputs["offset_out"]
+    return {"codes": np.array([words[k] for k in range(1, len(inputs) + 1)]),
+            "alpha": outputs["alpha_out"] / 1024, "preset": offset - 64 if offset >= 32 else offset,
+            "cal_done": outputs["cal_done"], "cycles": outputs["cycles"]}
+
+
+# CORNER
+def corner_sides(folder, found=None, mismatch_seed=None):
+    """Both sides' arrays at this corner, loaded by the comparator's input and the TOP wire."""
+    text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    found = found or comparator(folder)
+    load = found["input_cap"] + TOP_WIRE_F
+    if mismatch_seed is None:
+        side = array(text, header, load)
+        return side, side, found
+    generator = np.random.default_rng(mismatch_seed)
+    seeds = generator.integers(1, 2 ** 31, size=2)
+    return (array(mismatched(text, int(seeds[0])), header, load),
+            array(mismatched(text, int(seeds[1])), header, load), found)
+
+
+def corner_values(side_p, side_n, found, **options):
+    return parameters(side_p, side_n, found, float(os.environ["SIGNOFF_TEMP"]),
+                      float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VCM"]), **options)
+
+
+def agreement(inputs, folder=None, calibrate=True):
+    """Calibrated codes of DC inputs at this corner, without noise, and the alpha and preset in use.
+
+    This is the model's side of the whole converter's agreement row."""
+    folder = Path(folder or os.environ["SIGNOFF_DIR"])
+    side_p, side_n, found = corner_sides(folder)
+    values = corner_values(side_p, side_n, found, noise=False, cal_en=calibrate)
+    result = run(folder, values, inputs, "agreement")
+    return result["codes"].tolist(), result["alpha"], result["preset"]
+
+
+# STIMULI
+def sine(points=SINE_POINTS, cycles=SINE_CYCLES, dbfs=SINE_DBFS):
+    amplitude = codes.FULL_SCALE_V * 10 ** (dbfs / 20)
+    return amplitude * np.sin(2 * np.pi * cycles * np.arange(points) / points + 0.3)
+
+
+def ramp(per_code=RAMP_PER_CODE):
+    """A uniform ramp over the input range, ±0.8 V, off the grid of ideal transitions."""
+    count = codes.CODES * per_code
+    step = 2 * codes.FULL_SCALE_V / count
+    return -codes.FULL_SCALE_V + step * (np.arange(count) + 0.37)
+
+
+def dnl_of(result):
+    counts = linearity.histogram(result["codes"])
+    return float(np.max(np.abs(linearity.dnl_from_histogram(counts)))), linearity.missing_codes(counts)
+
+
+# BENCH
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--calibration", choices=["sequencer", "weights"], default="sequencer",
+                        help="calibrate with CAL_EN high, or set ALPHA_IN from the weights with OFFSET_IN 0")
+    args = parser.parse_args(argv)
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    side_p, side_n, found = corner_sides(folder)
+    print(f"offset_mv = {found['trip_point'] * 1e3:.4f}")
+    print(f"noise_uv = {found['noise_rms'] * 1e6:.2f}")
+    print(f"input_cap_ff = {found['input_cap'] * 1e15:.2f}")
+    print(f"w = {side_p['w']:.4f}")
+    print(f"ktc_uv = {math.sqrt(2 * 1.380649e-23 * (float(os.environ['SIGNOFF_TEMP']) + 273.15) / side_p['top_cap']) * 1e6:.2f}")
+    calibrate = args.calibration == "sequencer"
+
+    # SINE, NOMINAL OFFSET
+    values = corner_values(side_p, side_n, found, cal_en=calibrate)
+    result = run(folder, values, sine(), "sine")
+    print(f"alpha = {result['alpha']:.4f}")
+    print(f"P = {result['preset']}")
+    print(f"sndr_db = {linearity.sndr_db(result['codes'], SINE_CYCLES):.3f}")
+
+    # HISTOGRAMS AT THREE OFFSETS, EACH WITH ITS OWN CALIBRATION
+    worst_dnl, worst_missing = 0.0, 0
+    cases = [("nominal", found["trip_point"]), ("plus_8mv", FORCED_OFFSETS_V[0]), ("minus_8mv", FORCED_OFFSETS_V[1])]
+    for label, trip_point in cases:
+        forced = {**found, "trip_point": trip_point}
+        result = run(folder, corner_values(side_p, side_n, forced, cal_en=calibrate), ramp(), f"ramp_{label}")
+        dnl, missing = dnl_of(result)
+        print(f"# offset {label}: alpha {result['alpha']:.4f}, P {result['preset']}, dnl {dnl:.3f} LSB, missing {missing}")
+        worst_dnl, worst_missing = max(worst_dnl, dnl), max(worst_missing, missing)
+    print(f"dnl_lsb = {worst_dnl:.4f}")
+    print(f"missing_codes = {worst_missing}")
+
+    # UNCALIBRATED
+    result = run(folder, corner_values(side_p, side_n, found, alpha=1.0), ramp(), "ramp_uncalibrated")
+    print(f"dnl_uncal_lsb = {dnl_of(result)[0]:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
