@@ -102,3 +102,16 @@ crossings:
 crossings_record:
 	$(PYTHON) benches/crossings.py --runs $(CROSSING_RUNS) --output doc/crossings.rst \
 	  --benches "$(CROSSING_BENCHES)" --sampled "$(CROSSING_SAMPLED)" $(CROSSINGS)
+
+# MODEL RECORDS
+# Outside CI, at tt. Each writes its record in doc/records/ whether its cases
+# pass or fail; a run that stops writes none.
+RECORD_RUNS = build/records
+
+.PHONY: model_cp model_mc
+
+model_cp model_mc: layout
+	signoff sim model/records.toml $@ --corner tt --out $(RECORD_RUNS)/$@
+	mkdir -p doc/records
+	$(PYTHON) -m mbascal.records write --run $(RECORD_RUNS)/$@/spec/$@/tt --output doc/records/$@.rst \
+	  --command "make $@"

@@ -16,7 +16,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/mbascal_model.sv", ROOT / "rtl/sar_sequencer.sv"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LINES = 12                    # BM4..BM0, BS, BL4..BL0, BT
-TOP_WIRE_F = 5e-15            # TOP to the comparator and the top reset, as in the core
+TOP_WIRE_F = 5e-15            # TOP to the comparator and the top reset, as the core estimates it
 MIM_MISMATCH = 0.01           # sigma of a MIM's value times the square root of its area in um2
 CYCLES_PER_FRAME = 16
 CAL_CYCLES = 64 + 16 * 40     # hold-off and twenty pairs, room for repeated pairs and a restart
@@ -30,19 +30,30 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 
 # ARRAY
-def array(netlist_text, header_text, top_load=0.0):
-    """Weights at TOP of the twelve lines and the TOP capacitance, with top_load farads more on TOP."""
-    dac = netlist.bridge(netlist_text, header_text)
+def loaded(netlist_text, top_load, topl_load, cell="cdac"):
+    """The netlist with capacitors to VSS on TOP and TOPL inside the array's subcircuit."""
+    lines = netlist.logical_lines(netlist_text)
+    start = next((k for k, line in enumerate(lines)
+                  if line.lower().split()[:2] == [".subckt", cell]), None)
+    if start is None:
+        raise ValueError(f"no subcircuit {cell} in the netlist")
+    ports = [word for word in lines[start].split()[2:] if "=" not in word]
+    end = next((k for k in range(start + 1, len(lines)) if lines[k].lower().split()[0] == ".ends"), None)
+    if end is None or len(ports) != 15:
+        raise ValueError(f"{cell} has no .ends or not 15 ports")
+    top, topl, vss = ports[0], ports[1], ports[14]
+    added = [f"Cmodel_top {top} {vss} {top_load:.6e}", f"Cmodel_topl {topl} {vss} {topl_load:.6e}"]
+    return "\n".join(lines[:end] + added + lines[end:]) + "\n"
+
+
+def array(netlist_text, header_text, top_load=0.0, topl_load=0.0):
+    """Weights at TOP of the twelve lines, the TOP capacitance and w, with loads to VSS on TOP and TOPL."""
+    dac = netlist.bridge(loaded(netlist_text, top_load, topl_load), header_text)
     weights = list(dac["weights"].values())
     if len(weights) != LINES:
         raise ValueError(f"{len(weights)} bottom-plate lines, not {LINES}")
-    top = dac["top"] + dac["ca"]
-    topl = dac["topl"] + dac["ca"]
-
-    # A load on TOP scales every weight alike, so w stays as bridge() has it.
-    scale = (top * topl - dac["ca"] ** 2) / ((top + top_load) * topl - dac["ca"] ** 2)
-    return {"weights": [weight * scale for weight in weights], "top_cap": top + top_load,
-            "w": dac["w"], "alpha": dac["alpha"]}
+    return {"weights": weights, "top_cap": dac["top"] + dac["ca"], "w": dac["w"], "alpha": dac["alpha"],
+            "unit": dac["unit"]}
 
 
 def mismatched(netlist_text, seed, sigma=MIM_MISMATCH):
@@ -103,14 +114,45 @@ def spice(folder, bench, names):
 
 
 def comparator(folder):
-    """Trip point and noise of the comparator at this corner, in volts, and its input capacitance in farads.
+    """Trip point and noise of the comparator at this corner, in volts, and the loads on TOP and TOPL in farads.
 
     The offset deck runs with no mismatch sample, so its trip point is the
     nominal circuit's. The noise deck runs at the corner's own temperature."""
     offset = spice(folder, "comparator_offset", ["offset_mv"])
     noise = spice(folder, "comparator_noise", ["noise_uv", "input_cap_ff"])
+    reset = reset_capacitance(folder)
     return {"trip_point": offset["offset_mv"] * 1e-3, "noise_rms": noise["noise_uv"] * 1e-6,
-            "input_cap": noise["input_cap_ff"] * 1e-15}
+            "input_cap": noise["input_cap_ff"] * 1e-15,
+            "top_load": noise["input_cap_ff"] * 1e-15 + reset["top"] + TOP_WIRE_F, "topl_load": reset["topl"]}
+
+
+def reset_capacitance(folder):
+    """Capacitance of the open top reset switches on TOP and TOPL, from an AC run at the corner."""
+    deck = folder / "top_reset_run.sp"
+    deck.write_text("\n".join([
+        "* top reset capacitance, for the model",
+        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {os.environ['SIGNOFF_NETLIST']}",
+        "vcm vcm 0 {vcm}",
+        "vtop top 0 dc {vcm} ac 1",
+        "vtopl topl 0 dc {vcm} ac 1",
+        "xreset top topl vcm 0 0 top_reset",
+        ".control",
+        "ac lin 1 1meg 1meg",
+        "let top_ff = abs(imag(i(vtop)))/(2*pi*1e6)*1e15",
+        "let topl_ff = abs(imag(i(vtopl)))/(2*pi*1e6)*1e15",
+        'echo "top_ff = $&top_ff"',
+        'echo "topl_ff = $&topl_ff"',
+        ".endc",
+        ".end",
+    ]) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, check=False)
+    log = result.stdout + result.stderr
+    (folder / "top_reset_run.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^Error", log, re.M):
+        raise RuntimeError(f"ngspice failed on the top reset (exit {result.returncode})")
+    found = read_figures(log, ["top_ff", "topl_ff"])
+    return {"top": found["top_ff"] * 1e-15, "topl": found["topl_ff"] * 1e-15}
 
 
 # PARAMETERS
@@ -205,19 +247,19 @@ def run(folder, values, inputs, name="model"):
 
 
 # CORNER
-def corner_sides(folder, found=None, mismatch_seed=None):
-    """Both sides' arrays at this corner, loaded by the comparator's input and the TOP wire."""
+def corner_sides(folder, found=None, mismatch_seed=None, topl_extra=0.0):
+    """Both sides' arrays at this corner, loaded as in the core, with topl_extra farads more on TOPL."""
     text = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     found = found or comparator(folder)
-    load = found["input_cap"] + TOP_WIRE_F
+    loads = found["top_load"], found["topl_load"] + topl_extra
     if mismatch_seed is None:
-        side = array(text, header, load)
+        side = array(text, header, *loads)
         return side, side, found
     generator = np.random.default_rng(mismatch_seed)
     seeds = generator.integers(1, 2 ** 31, size=2)
-    return (array(mismatched(text, int(seeds[0])), header, load),
-            array(mismatched(text, int(seeds[1])), header, load), found)
+    return (array(mismatched(text, int(seeds[0])), header, *loads),
+            array(mismatched(text, int(seeds[1])), header, *loads), found)
 
 
 def corner_values(side_p, side_n, found, **options):
@@ -264,7 +306,8 @@ def main(argv=None):
     side_p, side_n, found = corner_sides(folder)
     print(f"offset_mv = {found['trip_point'] * 1e3:.4f}")
     print(f"noise_uv = {found['noise_rms'] * 1e6:.2f}")
-    print(f"input_cap_ff = {found['input_cap'] * 1e15:.2f}")
+    print(f"top_load_ff = {found['top_load'] * 1e15:.2f}")
+    print(f"topl_load_ff = {found['topl_load'] * 1e15:.2f}")
     print(f"w = {side_p['w']:.4f}")
     print(f"ktc_uv = {math.sqrt(2 * 1.380649e-23 * (float(os.environ['SIGNOFF_TEMP']) + 273.15) / side_p['top_cap']) * 1e6:.2f}")
     calibrate = args.calibration == "sequencer"
@@ -277,11 +320,14 @@ def main(argv=None):
     print(f"sndr_db = {linearity.sndr_db(result['codes'], SINE_CYCLES):.3f}")
 
     # HISTOGRAMS AT THREE OFFSETS, EACH WITH ITS OWN CALIBRATION
+    # Noise is off here. With 16 points a code, noise moves single counts and
+    # reads as up to 0.3 LSB of DNL that the transfer curve does not have.
     worst_dnl, worst_missing = 0.0, 0
     cases = [("nominal", found["trip_point"]), ("plus_8mv", FORCED_OFFSETS_V[0]), ("minus_8mv", FORCED_OFFSETS_V[1])]
     for label, trip_point in cases:
         forced = {**found, "trip_point": trip_point}
-        result = run(folder, corner_values(side_p, side_n, forced, cal_en=calibrate), ramp(), f"ramp_{label}")
+        values = corner_values(side_p, side_n, forced, noise=False, cal_en=calibrate)
+        result = run(folder, values, ramp(), f"ramp_{label}")
         dnl, missing = dnl_of(result)
         print(f"# offset {label}: alpha {result['alpha']:.4f}, P {result['preset']}, dnl {dnl:.3f} LSB, missing {missing}")
         worst_dnl, worst_missing = max(worst_dnl, dnl), max(worst_missing, missing)
@@ -289,7 +335,7 @@ def main(argv=None):
     print(f"missing_codes = {worst_missing}")
 
     # UNCALIBRATED
-    result = run(folder, corner_values(side_p, side_n, found, alpha=1.0), ramp(), "ramp_uncalibrated")
+    result = run(folder, corner_values(side_p, side_n, found, noise=False, alpha=1.0), ramp(), "ramp_uncalibrated")
     print(f"dnl_uncal_lsb = {dnl_of(result)[0]:.4f}")
     return 0
 

@@ -9,7 +9,7 @@ from mbascal import codes, model, netlist
 CASES = Path(__file__).parent / "cases"
 ARRAY = (CASES / "cdac_ideal.sp").read_text()
 HEADER = f"* corner\n.lib {CASES / 'cornerCAP.lib'} cap_typ\n.temp 27\n"
-QUIET = {"trip_point": 0.0, "noise_rms": 0.0, "input_cap": 0.0}
+QUIET = {"trip_point": 0.0, "noise_rms": 0.0}
 
 
 def values(**options):
@@ -39,6 +39,20 @@ def test_top_load_scales_every_weight_alike():
     assert np.allclose(ratios, ratios[0])
     assert 0.85 < ratios[0] < 0.95
     assert loaded["w"] == pytest.approx(bare["w"])
+
+
+def test_topl_load_raises_w_by_cp_over_ca():
+    bare = model.array(ARRAY, HEADER)
+    loaded = model.array(ARRAY, HEADER, topl_load=bare["unit"])
+    ca = 1.5e-15 * 4.46 ** 2 + 40e-18 * 4 * 4.46
+    assert loaded["w"] - bare["w"] == pytest.approx(bare["unit"] / ca, rel=1e-6)
+
+
+def test_loads_need_the_array():
+    with pytest.raises(ValueError):
+        model.array(ARRAY.replace(".ends cdac", ""), HEADER, top_load=1e-15)
+    with pytest.raises(ValueError):
+        model.loaded("* nothing\n", 1e-15, 1e-15)
 
 
 def test_mismatch_of_a_unit():
