@@ -110,7 +110,8 @@ def mc_text(record):
              "the square root of its area in um2, one fixed seed a die. ALPHA_IN is set from the mean",
              "weights of both sides (CAL_EN low). SNDR comes from a coherent sine of "
              f"{MC_SINE_POINTS} points at -1 dBFS", f"and {MC_SINE_CYCLES / MC_SINE_POINTS * 2:.4f} MHz with noise; "
-             f"DNL from a ramp over ±0.8 V with {MC_RAMP_PER_CODE} points a code and noise off.", ""]
+             f"DNL from a ramp over ±0.8 V with {MC_RAMP_PER_CODE} points a code and noise off, so each code",
+             f"width reads to 1/{MC_RAMP_PER_CODE} LSB.", ""]
     lines += table(["Figure", "Limit", "Yield", "Mean", "Worst"], [
         ["DNL, missing codes", f"{DNL_LIMIT} LSB, none", f"{dnl_pass.mean():.1%}", f"{dnl.mean():.3f} LSB",
          f"{dnl.max():.3f} LSB"],
