@@ -87,16 +87,23 @@ Results with ``--calibration weights``, model with the extracted array:
 =====================  =========  =========  =========
 Figure                 tt         slow_cold  fast_hot
 =====================  =========  =========  =========
-w                      26.8213
-alpha                  1.1934
-sndr_db                58.58
-dnl_lsb, nominal       0.44
-dnl_lsb, ±8 mV         1.00
-missing_codes          5
-dnl_uncal_lsb
-comparator noise (uV)  170.45
-trip point (mV)        +0.021
+w                      26.8213    26.795     26.853
+alpha                  1.1934     1.1943     1.1914
+sndr_db                58.58      58.76      58.32
+dnl_lsb, nominal       0.437      0.437      0.437
+dnl_lsb, ±8 mV         1.000      1.000      1.000
+missing_codes          5          5          5
+dnl_uncal_lsb          1.000      1.000      1.000
+noise_uv               170.45     140.84     205.55
+offset_mv (trip)       +0.021     +0.015     -0.003
+kT/C, differential uV  95.8       81.0       112.4
 =====================  =========  =========  =========
+
+These come from ``signoff sim`` of a configuration that includes
+``signoff/mbascal.toml`` and runs ``python3 -m mbascal.model --calibration
+weights`` with the same cells, one corner at a time, on 2026-12-24. The
+nominal DNL of 0.437 LSB is the grid of fine levels (codes 0.6 and 1.2 LSB
+wide), read to 1/16 LSB by the ramp.
 
 The ±8 mV cases lose 4 to 5 end codes and read a DNL of 1 LSB, because
 the sequencer has no offset preset yet (design note "Model: offset not
@@ -106,8 +113,19 @@ the LSB array.
 Run time
 --------
 
-At tt the bench took 179 s on one core (about 25 s of it in the three
-ngspice runs), at about 2 ms a conversion in Icarus.
+The bench took 212 s at tt, 213 s at slow_cold and 215 s at fast_hot on one
+core, with other runs on the machine (about 25 s of it in the three ngspice
+runs), at about 2 to 2.6 ms a conversion in Icarus.
+
+Planted fault
+-------------
+
+``tests/faults/ca_textbook.patch`` sizes Ca at 4.06 x 4.06 um, the textbook
+32/31 Cu, in the layout script and the schematic. On a patched copy, after
+``make layout``, the same weights run at tt printed w = 32.0999 and
+alpha = 0.9971, and a run of ``corner_sides()`` alone gave w = 32.098 at
+slow_cold and 32.103 at fast_hot, alpha 0.9971 at both. Each is below the
+1.0 of the row ``lsb_weight``.
 
 Icarus
 ------
