@@ -13,8 +13,8 @@ Cause
 Each unit of Cp raises w by Cp/Ca, about 0.8 code a Cu, so the fractional
 part of w leaves the window of 0.7 to 0.95 where a calibration error of
 0.3 code keeps every MSB transition code between 0.8 and 1.1 LSB wide. It
-reads 0.22 at 0.5 Cu, 0.61 at 1.0 Cu and 0.41 at 2.0 Cu. At 1.5 Cu it is
-back at 0.01 above an integer less the 0.8 step, and all three cases pass.
+reads 0.22 at 0.5 Cu, 0.61 at 1.0 Cu and 0.41 at 2.0 Cu. At 1.5 Cu it
+reads 0.01, and all three cases pass there.
 
 Fix
 ---
