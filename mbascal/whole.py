@@ -167,16 +167,18 @@ def measure(path, count, threshold, current, settle=0):
     return result
 
 
-def agreement(folder, result, held):
+def model_pass(work, loaded, result):
     """The model on the inputs that the transistors sampled, at this corner and without noise."""
     from mbascal import model
 
-    codes_model, alpha, preset = model.agreement(result["inputs"], folder / "model")
-    for k, (transistors, modelled) in enumerate(zip(result["codes"], codes_model)):
+    side_p, side_n, found = loaded
+    values = model.corner_values(side_p, side_n, found, noise=False, cal_en=True)
+    run = model.run(work, values, result["inputs"], "agreement")
+    for k, (transistors, modelled) in enumerate(zip(result["codes"], run["codes"].tolist())):
         print(f"# model input {k}: code {modelled}, transistors {transistors}")
-    print(f"model_alpha = {alpha:.4f}")
-    print(f"model_offset = {preset}")
-    print(f"agree_lsb = {max(abs(a - b) for a, b in zip(result['codes'], codes_model))}")
+    print(f"model_alpha = {run['alpha']:.4f}")
+    print(f"model_offset = {run['preset']}")
+    print(f"agree_lsb = {max(abs(a - b) for a, b in zip(result['codes'], run['codes'].tolist()))}")
 
 
 def main(argv=None):
@@ -198,6 +200,17 @@ def main(argv=None):
                          Path(os.environ["SIGNOFF_HEADER"]).read_text())
     print(f"step_w = {dac['w']:.4f}")
     print(f"alpha = {codes.alpha_word(dac['alpha']) / 1024:.4f}")
+
+    # The array as the core loads it (comparator input, top resets, TOP wire),
+    # whose step the calibration measures, from the model's corner benches.
+    loaded = None
+    if args.calibrate:
+        from mbascal import model
+
+        work = folder / "model"
+        work.mkdir(exist_ok=True)
+        loaded = model.corner_sides(work)
+        print(f"step_w_loaded = {loaded[0]['w']:.4f}")
 
     # The first input frame after a calibration carries the division, so its word is dropped.
     values = inputs(args.inputs)
@@ -224,8 +237,8 @@ def main(argv=None):
         print(f"offset_out = {held['preset']}")
         print(f"measured_w = {measured_w:.4f}")
         print(f"cal_conversions = {held['frames']}")
-        print(f"step_error_codes = {abs(measured_w - dac['w']):.4f}")
-        agreement(folder, result, held)
+        print(f"step_error_codes = {abs(measured_w - loaded[0]['w']):.4f}")
+        model_pass(work, loaded, result)
     return 0
 
 
