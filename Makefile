@@ -14,7 +14,7 @@ build: rtl cosim layout
 
 # UNIT TESTS AND SIGN-OFF
 check: build test
-	$(MAKE) rtl_tb
+	$(MAKE) rtl_tb netlist_tb
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test:
