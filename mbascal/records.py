@@ -41,15 +41,18 @@ def mc_case(job):
     folder, seed, found = job
     side_p, side_n, _ = model.corner_sides(folder, found, mismatch_seed=seed)
 
-    # The calibration sees both sides at once, so alpha comes from their mean weights.
-    mean = np.mean([side_p["weights"], side_n["weights"]], axis=0)
-    w = linearity.step_w(mean[0:5], mean[6:11])
+    # The sequencer calibrates each die with noise on during the sine's run,
+    # and the quiet ramp restarts with CAL_EN low from the words it found.
     seeds = {"noise": 1000 + seed, "ktc": 2000 + seed}
-    values = model.corner_values(side_p, side_n, found, alpha=32 / w, seeds=seeds)
+    values = model.corner_values(side_p, side_n, found, cal_en=True, seeds=seeds)
     sine = model.run(folder, values, model.sine(MC_SINE_POINTS, MC_SINE_CYCLES), f"mc_{seed}_sine")
-    quiet = model.corner_values(side_p, side_n, found, noise=False, alpha=32 / w)
+    if not sine["cal_done"]:
+        raise RuntimeError(f"die {seed}: the calibration did not finish")
+    quiet = model.corner_values(side_p, side_n, found, noise=False, alpha=sine["alpha"], offset_in=sine["preset"])
     dnl, missing = model.dnl_of(model.run(folder, quiet, model.ramp(MC_RAMP_PER_CODE), f"mc_{seed}_ramp"))
-    return {"seed": seed, "w": w, "alpha": sine["alpha"], "dnl": dnl, "missing": missing,
+    mean = np.mean([side_p["weights"], side_n["weights"]], axis=0)
+    return {"seed": seed, "w": linearity.step_w(mean[0:5], mean[6:11]), "alpha": sine["alpha"],
+            "measured_w": 32 / sine["alpha"], "preset": sine["preset"], "dnl": dnl, "missing": missing,
             "sndr": linearity.sndr_db(sine["codes"], MC_SINE_CYCLES)}
 
 
@@ -107,11 +110,12 @@ def mc_text(record):
     dnl_pass = np.array([row["dnl"] <= DNL_LIMIT and row["missing"] == 0 for row in rows])
     lines = ["MIM mismatch Monte Carlo of the model", "=" * 37, "",
              "Every MIM of both sides' extracted arrays, Ca included, is drawn with a sigma of 1% over",
-             "the square root of its area in um2, one fixed seed a die. ALPHA_IN is set from the mean",
-             "weights of both sides (CAL_EN low). SNDR comes from a coherent sine of "
+             "the square root of its area in um2, one fixed seed a die. The sequencer calibrates each die",
+             "with noise on (CAL_EN high) during the sine's run. SNDR comes from that coherent sine of "
              f"{MC_SINE_POINTS} points at -1 dBFS", f"and {MC_SINE_CYCLES / MC_SINE_POINTS * 2:.4f} MHz with noise; "
-             f"DNL from a ramp over ±0.8 V with {MC_RAMP_PER_CODE} points a code and noise off, so each code",
-             f"width reads to 1/{MC_RAMP_PER_CODE} LSB.", ""]
+             f"DNL from a ramp over ±0.8 V with {MC_RAMP_PER_CODE} points a code and noise off, restarted with",
+             "CAL_EN low from the die's own ALPHA_OUT and OFFSET_OUT, so each code",
+             f"width reads to 1/{MC_RAMP_PER_CODE} LSB. w is the mean of both sides' steps from their weights.", ""]
     lines += table(["Figure", "Limit", "Yield", "Mean", "Worst"], [
         ["DNL, missing codes", f"{DNL_LIMIT} LSB, none", f"{dnl_pass.mean():.1%}", f"{dnl.mean():.3f} LSB",
          f"{dnl.max():.3f} LSB"],
@@ -121,8 +125,9 @@ def mc_text(record):
     lines += ["", f"{len(failing)} of {len(rows)} dice fail a limit."]
     if failing:
         lines += [""]
-        lines += table(["Seed", "w", "DNL (LSB)", "missing", "SNDR (dB)"],
-                       [[row["seed"], f"{row['w']:.3f}", f"{row['dnl']:.3f}", row["missing"], f"{row['sndr']:.2f}"]
+        lines += table(["Seed", "w", "measured w", "DNL (LSB)", "missing", "SNDR (dB)"],
+                       [[row["seed"], f"{row['w']:.3f}", f"{row.get('measured_w', float('nan')):.3f}",
+                         f"{row['dnl']:.3f}", row["missing"], f"{row['sndr']:.2f}"]
                         for row in failing])
     return lines
 
