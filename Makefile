@@ -65,6 +65,8 @@ netlist_tb: benches/sar_sequencer_tb.sv $(RTL_BUILD)/sar_sequencer.json
 	  2> $(RTL_BUILD)/sar_sequencer_netlist_tb.warnings
 	vvp -n $(RTL_BUILD)/sar_sequencer_netlist_tb.vvp > $(RTL_BUILD)/sar_sequencer_netlist_tb.log
 	@grep "^failures = " $(RTL_BUILD)/sar_sequencer_netlist_tb.log
+	@test "$$(grep -c '^before restart: ' $(RTL_BUILD)/sar_sequencer_netlist_tb.log)" = 2 || \
+	  { echo "the restart with CAL_EN low did not run at both offsets" >&2; exit 1; }
 	@grep -q "^failures = 0$$" $(RTL_BUILD)/sar_sequencer_netlist_tb.log
 
 logic_reset:
