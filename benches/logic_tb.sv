@@ -230,6 +230,10 @@ module logic_tb;
     end
     check(model.cal_done === 1'b1, $sformatf("no CAL_DONE within %0d cycles", WAIT_LIMIT));
     if (model.cal_done !== 1'b1) return;
+
+    // The divider frame ends with CAL_DONE, and its word must be dropped.
+    @(negedge model.clk);
+    check(model.dout_valid === 1'b0, "DOUT_VALID for the divider frame");
     check(model.alpha_out == expect_alpha, $sformatf("ALPHA_OUT %0d, expected %0d", model.alpha_out, expect_alpha));
     check($signed(model.offset_out) == expect_preset,
           $sformatf("OFFSET_OUT %0d, expected %0d", $signed(model.offset_out), expect_preset));
@@ -370,7 +374,9 @@ module logic_tb;
     for (int level = 0; level <= 1; level++) begin
       label = $sformatf("R6 cp %0.1f DEC stuck at %0d in the first calibration frame", cp_cu, level);
       calibrate(-8e-3, level, -1, -0.5411, edges);
-      check(edges > CALIBRATION_EDGES, $sformatf("CAL_DONE after %0d edges, so no pair was repeated", edges));
+      check(edges == CALIBRATION_EDGES + 2 * FRAME && calibration_codes.size() == 10,
+            $sformatf("CAL_DONE after %0d edges and %0d calibration frames, expected one pair repeated",
+                      edges, calibration_codes.size()));
       check(calibration_codes.size() > 0 && (calibration_codes[0] == 31.5 || calibration_codes[0] == -31.5),
             "the stuck frame's code is not at the window");
     end

@@ -67,8 +67,9 @@ R1                   offsets 0, +8 and -8 mV: eight calibration codes, none at
                      ±31.5, each equal to its expectation; CAL_DONE 210 edges
                      after RST_N rises; ALPHA_OUT and OFFSET_OUT as expected;
                      w from ALPHA_OUT within the bound below
-R9                   the first word after CAL_DONE in every calibrating case
-                     equals the expected word
+R9                   no DOUT_VALID for the divider frame, and the first word
+                     after CAL_DONE in every calibrating case equals the
+                     expected word
 R4, R15              ±8 mV: the word at 0 V within one code of 512; eight
                      inputs as expected and within one code of the ideal code;
                      0 and 1023 at -0.8 and +0.8 V and at ±0.9 V
@@ -80,7 +81,8 @@ R6, stuck            DEC at 0 and at 1 for 40 frames from the release: CAL_DONE
                      low and no DOUT_VALID; after DEC frees, the right alpha and
                      preset and the expected first word
 R6, first frame      DEC at 0 and at 1 in the first calibration frame only: that
-                     code at ±31.5, the pair repeated, the right results
+                     code at ±31.5, exactly one pair repeated (CAL_DONE 32
+                     edges later), the right results
 CAL_EN               lowered in the fourth calibration frame at 0 and ±8 mV:
                      the calibration runs as with CAL_EN high
 Reset                RST_N low in mid-frame after a calibration and in
@@ -106,7 +108,7 @@ Results
 
 ``signoff sim signoff/mbascal.toml logic --corner tt`` on 2026-12-24
 printed ``unknown_outputs = 0`` and ``failures = 0`` in 4.2 s on one core,
-with 483 checks at each Cp. The calibrations gave:
+with 500 checks at each Cp. The calibrations gave:
 
 ========  ========  ======  ==========  ==========  ============
 Cp (Cu)   offset    o       c_A, c_B    ALPHA_OUT   OFFSET_OUT
