@@ -259,7 +259,7 @@ module logic_tb;
 
   initial begin
     int edges, word;
-    real width, bound;
+    real width, bound, remainder;
     int calibrated_words [8];
 
     if (!$value$plusargs("cp=%f", cp_cu)) $fatal(1, "no +cp=");
@@ -292,6 +292,8 @@ module logic_tb;
       calibrate(sign * 8e-3, -1, -1, 0.0, edges);
       convert(0.0, word);
       check(word >= 511 && word <= 513, $sformatf("0 V gives %0d", word));
+      remainder = (offset_codes(sign * 8e-3) - $signed(model.offset_out)) * model.alpha_out / 2048.0;
+      check($abs(remainder) <= 0.5, $sformatf("offset left after the preset %0.3f LSB", remainder));
       foreach (inputs[k]) begin
         expect_conversion(inputs[k], expect_alpha, expect_preset, sign * 8e-3, word);
         check(word >= ideal_code(inputs[k]) - 1 && word <= ideal_code(inputs[k]) + 1,

@@ -70,7 +70,8 @@ R1                   offsets 0, +8 and -8 mV: eight calibration codes, none at
 R9                   no DOUT_VALID for the divider frame, and the first word
                      after CAL_DONE in every calibrating case equals the
                      expected word
-R4, R15              ±8 mV: the word at 0 V within one code of 512; eight
+R4, R15              ±8 mV: the offset left after the preset, (o - P) alpha / 2,
+                     within 0.5 LSB; the word at 0 V within one code of 512; eight
                      inputs as expected and within one code of the ideal code;
                      0 and 1023 at -0.8 and +0.8 V and at ±0.9 V
 R14                  o = +9.5 and -9.5: c_A + c_B = 2 o, OFFSET_OUT 9 and -9
@@ -102,13 +103,17 @@ Bounds
   half-code grid, so the preset can leave up to one LSB-array code, which
   is alpha / 2 = 0.6 LSB at alpha 1.2. The exact word is checked separately
   against the expectation.
+- At ±8 mV the offset that the preset leaves, referred to the input, must be
+  0.5 LSB or less, as design review R4 asks. It is 0.29 LSB at Cp = 0 and
+  0.16 LSB at Cp = 6.4 Cu. A case whose o lies near a tie can leave up to
+  0.6 LSB, which R14 budgets, so this bound holds for these offsets only.
 
 Results
 -------
 
 ``signoff sim signoff/mbascal.toml logic --corner tt`` on 2026-12-24
-printed ``unknown_outputs = 0`` and ``failures = 0`` in 4.2 s on one core,
-with 500 checks at each Cp. The calibrations gave:
+printed ``unknown_outputs = 0`` and ``failures = 0`` in about 4 s on one
+core, with 502 checks at each Cp. The calibrations gave:
 
 ========  ========  ======  ==========  ==========  ============
 Cp (Cu)   offset    o       c_A, c_B    ALPHA_OUT   OFFSET_OUT
