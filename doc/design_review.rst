@@ -8,7 +8,7 @@ array and the run-time budget were reviewed the same way, which added
 R11 to R15. Each case below was worked through the plan's own
 equations. The table keeps the failing case, its severity, the fix taken
 into the design and the test or run that covers it. A test that is not
-built yet is marked as planned.
+not built, or a case that misses, is said so.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +26,11 @@ built yet is marked as planned.
      - serious
      - LSB16 is held at the reference that MSB1 moves to, so its release
        lowers TOP by 16 codes and the residue is w - 16.
-     - Planned: logic bench with the model at Cp = 0 and 6.4 Cu and
-       offsets of ±8 mV; ``whole`` alpha_step at every corner. The
-       calibration engine is not built yet.
+     - Bench ``logic`` (row logic_bench): calibration on the model at
+       Cp = 0 and 6.4 Cu and offsets of 0 and ±8 mV, no code at ±31.5.
+       Without noise w lands within half a code, not 1/8 (design note
+       "Calibration: w on a half-code grid without noise"). ``whole``
+       row alpha_step at every corner, on transistors.
    * - R2
      - Sampling on the LSB array as well gives a gain of (31 + alpha)/32,
        0.6% high: +0.7 V reads 963 instead of 960.
@@ -36,7 +38,8 @@ built yet is marked as planned.
      - Only the 32 TOP units sample (MSB array and the sampling unit);
        the LSB array's bottoms sit at VCM while tracking.
      - ``whole`` converts DC inputs out to ±0.75 V against the ideal
-       code (row function). Planned: a unit test of the model's slope.
+       code (row function). The model's slope test in
+       ``tests/test_model.py`` holds it within 0.05%.
    * - R3
      - Rounding of the fine levels: at w = 27.49 with a calibration error
        of 0.15 code every MSB transition code is 1.73 LSB wide.
@@ -45,18 +48,22 @@ built yet is marked as planned.
        between 0.7 and 0.95.
      - The unit tests of ``mbascal/linearity.py`` hold the 1.73 LSB
        transition code. Bench ``weights`` places w on the extracted
-       array (rows w_fraction and dnl). Planned: recorded make target of
-       the model's DNL over Cp from 0 to 2 Cu with a forced calibration
-       error of ±0.3 code.
+       array (rows w_fraction and dnl). The record of ``make model_cp``
+       (doc/records/model_cp.rst): the model's DNL over Cp from 0 to
+       2 Cu with a forced calibration error of ±0.3 code. It fails in 4
+       of 15 cases, every one with Cp of 0.5 Cu or more, where the
+       fraction of w leaves 0.7 to 0.95.
    * - R4
      - An offset left in every word: 8 mV is 5 LSB at every input.
      - serious
      - The calibration measures the offset o. S1 and S2 show that a
        digital subtraction of it breaks the end codes and the DNL, so the
        offset is to be cancelled in the analog domain instead (see S1).
-     - Planned with the calibration engine: logic bench with a 6 mV model
-       offset, midscale within 0.5 LSB; a ``whole`` crossing run on a
-       mismatch sample with more than 3 mV of offset.
+     - Bench ``logic`` at +8 and -8 mV: the offset left after the
+       preset within 0.5 LSB, midscale within one code, codes 0 and 1023
+       reached. The crossing run of ``whole`` on a comparator mismatch
+       sample is in the design note "Whole converter on an offset
+       sample".
    * - R5
      - Transmission-gate sample switches at 1.08 V and slow_cold leave a
        band from about 0.42 to 0.63 V where neither device conducts well;
@@ -76,15 +83,20 @@ built yet is marked as planned.
      - 64 cycles of hold-off after reset; a pair with a code at ±31.5 is
        repeated; a w outside 24 to 33 restarts the calibration; alpha is
        clamped to its format.
-     - Planned with the calibration engine: ``startup`` continued with
-       RST_N released at the end of the ramp; logic bench with DEC stuck.
+     - ``whole`` starts every corner from zero with the bias off and
+       calibrates after the hold-off (rows alpha_conversions,
+       alpha_step). Bench ``logic``: DEC stuck at either level from the
+       release and for the first frame only. ``rtl_tb`` and
+       ``netlist_tb``: window repeats and restarts outside 24 to 33.
    * - R7
      - MSB mismatch of 4 x 4 um units gives a midscale DNL sigma of 0.32
        LSB, so 3 to 8% of dice miss 0.7 LSB; no row sees it.
      - serious
      - The budget states it; the model draws the kit's MIM mismatch per
        unit with fixed seeds.
-     - Planned: recorded make target, model Monte Carlo over 200 seeds.
+     - The record of ``make model_mc`` (doc/records/model_mc.rst):
+       the model's Monte Carlo over 200 seeds with its DNL and SNDR
+       yield.
    * - R8
      - ``whole_tt`` with the sequencer as kit cells on transistors costs
        several CPU minutes a frame, so three frames exceed 15 minutes.
@@ -98,22 +110,22 @@ built yet is marked as planned.
        frame, but a word accumulated as decisions arrive needs it at
        cycle 11.
      - minor
-     - Open. The word leaves one frame after its sample (DOUT_VALID in
-       cycle 1 of the next frame), but the first sequencer accumulates
-       alpha c during cycles 10 to 15 instead of keeping c as an integer,
-       because a multiplier cost 594 cells against 359. With the
-       calibration engine, alpha must be ready by cycle 10 of the first
-       input frame, or that frame's word must be dropped.
-     - Sequencer RTL testbench checks the word and its latency. Planned:
-       logic bench, first DOUT after CAL_DONE against the model. Listed in
-       signoff/pending.
+     - The sequencer accumulates alpha c during cycles 10 to 15, because
+       a multiplier cost 594 cells against 359. The divider runs in the
+       first input frame after the calibration pairs, and that frame's
+       word is dropped, so every word is formed with the final alpha.
+       DOUT_VALID is high in cycle 0 after each frame.
+     - ``rtl_tb`` and ``netlist_tb``: no DOUT_VALID for the divider
+       frame. Bench ``logic``: the first word after CAL_DONE equals the
+       bench's own expectation, and every word carries the final
+       alpha.
    * - R10
      - The noise budget left out the TOP attenuation and the
        requantisation of 0.6 LSB fine levels; 58.5 dB is expected, below
        the 59 dB stretch.
      - minor
      - Budget corrected; the stretch row stays printed.
-     - Planned: ``model`` sndr and sndr_stretch at every corner.
+     - Bench ``model``, rows sndr and sndr_stretch at every corner.
    * - S1
      - Subtracting the offset digitally loses end codes. At w = 26.8,
        alpha = 1.194 and -8 mV of comparator offset (o = -9.4 codes), the
@@ -121,11 +133,12 @@ built yet is marked as planned.
        rounds to code 3: codes 0 to 2 never appear. +8 mV loses 1022 and
        1023.
      - serious
-     - To be built with the calibration engine: during tracking the LSB
-       array is preset to the whole code nearest o and released to VCM
-       at cycle 5, so the offset is cancelled before s0 and nothing is
+     - During tracking the LSB array is held at the state of code -P,
+       P being o rounded with ties toward zero, and released to VCM at
+       cycle 5, so the offset is cancelled before s0 and nothing is
        subtracted from D.
-     - Planned: model missing_codes at both offset limits.
+     - Bench ``model``: dnl and missing_codes are the worst over the
+       nominal offset and +8 and -8 mV, each with its own calibration.
    * - S2
      - A fractional offset correction breaks the transition widths. At
        w = 26.95 measured as 26.75 and o = 0.5, three fine levels near
@@ -135,8 +148,8 @@ built yet is marked as planned.
      - Covered by the S1 fix: the correction becomes a whole LSB-array
        code applied in the analog domain. Any digital remainder must be
        rounded to a whole output LSB (an even number of D units).
-     - Planned: the model's DNL bench swept over at least two LSB-array
-       codes of comparator offset.
+     - Bench ``model`` at +8 and -8 mV (about nine LSB-array codes each
+       way) and the nominal offset.
    * - S3
      - The only start-up run ramps VDD in 1 us; at 1.2 V/us, 50 fF of
        device capacitance injects 60 nA, which can start a bias whose
@@ -156,9 +169,9 @@ built yet is marked as planned.
      - Ports OFFSET_OUT[5:0] and OFFSET_IN[5:0]. With CAL_EN low the
        sequencer takes ALPHA_IN and OFFSET_IN and presets the LSB array
        exactly as after a calibration.
-     - Planned with the calibration engine: logic bench that calibrates,
-       restarts with CAL_EN low from the outputs and compares the words
-       at ±8 mV; the kit-cell netlist bench runs the same restart.
+     - Bench ``logic``: calibrate, restart with CAL_EN low from the
+       outputs, the same words at ±8 mV. ``netlist_tb`` runs the same
+       restart on the kit-cell netlist.
    * - R12
      - The array's DNL after an exact calibration passes a misplaced w
        (w = 27.49 reads +0.16/-0.43, but 0.15 code of calibration error
@@ -171,8 +184,9 @@ built yet is marked as planned.
        The model's own row ``lsb_weight`` holds alpha at 1.0 or more.
      - Bench ``weights`` of ``signoff/cdac.toml`` at every corner (rows
        dnl, w_fraction, w_limit), on ``mbascal/linearity.py`` whose unit
-       tests hold the 0.73 LSB case. Planned: the textbook-Ca fault
-       aimed at ``lsb_weight``.
+       tests hold the 0.73 LSB case. The planted fault ca_textbook (Ca at
+       the textbook 32/31 Cu in the drawn array and the schematic) fails
+       the model's own row ``lsb_weight``.
    * - R13
      - Run time with calibration. Ten more frames take ``whole`` to 25
        to 27 minutes a corner, and a calibration engine of about 2300
@@ -185,7 +199,10 @@ built yet is marked as planned.
        transistors.
      - Device count, CPU time, timepoints and iterations of ``whole``
        before and after the driver change in the design note "DAC drivers
-       with shared sampling logic"; the clean-clone CI time at each landing.
+       with shared sampling logic", and with the calibration in the
+       design note "Run time with the calibration engine"; the engine's
+       count in the design note "Calibration engine over its transistor
+       budget"; the clean-clone CI time at each landing.
    * - R14
      - The remainder after the preset is up to one code, not half,
        because o falls on a half-code grid in noiseless runs, and a tie
@@ -194,7 +211,8 @@ built yet is marked as planned.
      - The remainder is budgeted at one code. The tie rule (toward zero)
        is defined once. The model's agreement pass runs without noise.
      - ``preset_code`` in ``mbascal/linearity.py`` and its unit test of
-       ties. Planned: logic bench tie case; ``whole`` agree_lsb.
+       ties. Bench ``logic``: o at ±9.5 codes gives P = ±9. ``whole``
+       row agreement (agree_lsb) against the model without noise.
    * - R15
      - The preset's sign was stated two ways. Holding the array at
        +round(o) doubles the offset (10.7 LSB at 8 mV).
@@ -202,5 +220,7 @@ built yet is marked as planned.
      - The LSB array is held at the state of code -round(o), each bit
        at the reference opposite to the one that the search sets for
        +round(o).
-     - Planned: logic bench at +8 mV and -8 mV, midscale within 0.5 LSB
-       and both end codes reached.
+     - Bench ``logic`` at +8 mV and -8 mV: the offset left within
+       0.5 LSB, midscale within one code, both end codes reached. The
+       planted fault preset_sign (the preset's sign flipped) fails
+       logic_bench.
