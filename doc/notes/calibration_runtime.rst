@@ -15,17 +15,17 @@ Each run below is ``signoff sim signoff/mbascal.toml BENCH --corner C`` on
 2026-12-24, one thread, extracted array and schematic for the rest, with up
 to nine other simulations sharing the eight cores.
 
-=====================  =====  =========  ===========  ==========  =========
-Bench                  Frames Devices    Timepoints   Iterations  CPU (s)
-=====================  =====  =========  ===========  ==========  =========
-whole, tt, before      9.2    791 + RTL  14543        50719       290
-whole, tt              22.2   791 + RTL  30850        101851      706
-whole, slow_cold       22.2   791 + RTL  31068        108983      726
-whole, fast_hot        22.2   791 + RTL  30629        99508       689
-whole_tt, before       3.2    791 + 3604 (2)          (2)         867 (2)
-whole_tt, first engine 3.2    791 + 5832 5993         27769       1439
-whole_tt               3.2    791 + 5096 6056         28127       1378
-=====================  =====  =========  ===========  ==========  =========
+======================  ======  ==========  ==========  ==========  =======
+Bench                   Frames  Devices     Timepoints  Iterations  CPU (s)
+======================  ======  ==========  ==========  ==========  =======
+whole, tt, before       9.2     791 + RTL   14543       50719       290
+whole, tt               22.2    791 + RTL   30850       101851      706
+whole, slow_cold        22.2    791 + RTL   31068       108983      726
+whole, fast_hot         22.2    791 + RTL   30629       99508       689
+whole_tt, before        3.2     791 + 3604  (2)         (2)         867 (2)
+whole_tt, first engine  3.2     791 + 5832  5993        27769       1439
+whole_tt                3.2     791 + 5096  6056        28127       1378
+======================  ======  ==========  ==========  ==========  =======
 
 "Devices" counts the analog blocks' transistors and the sequencer's
 transistors as kit cells (RTL where the sequencer runs in Icarus). The first
