@@ -127,6 +127,33 @@ the same script on 2026-12-24 without a change to ``flow/``: no routing
 violation, setup slack 1.888 ns at slow, hold slack 0.105 ns at fast and 575
 cells. OpenSTA inferred the gating check on that AND by itself.
 
+Results with the calibration engine
+-----------------------------------
+
+With the calibration engine, DOUT without a register and the area mapping
+of ``rtl/synth.tcl``, the same bench (``signoff sim signoff/mbascal.toml
+flow --corner tt``, 2026-12-24, 05:40 UTC) gave:
+
+=====================================  ===========  ===========
+Figure                                 slow         fast
+=====================================  ===========  ===========
+Setup slack                            2.785 ns     3.404 ns
+Hold slack                             0.325 ns     0.107 ns
+CLKC gate, enable before CLK falls     14.451 ns    15.001 ns
+CLKC gate, enable after CLK rises      0.693 ns     0.265 ns
+=====================================  ===========  ===========
+
+- Routing violations: 0. Cells: 905. Core area 23297 um2, die area
+  37731 um2. The flow took 188 s.
+- The worst setup path now runs from DEC to the LSB16 flip-flop (UP_L[4]),
+  through the calibration's sums and window at the edge that ends a frame.
+- The engine's three clock-gate latches take their enable while CLK is low
+  and borrow into that half cycle. OpenSTA reports zero slack at a borrowing
+  latch's D pin and checks the borrowed time again at the gate, so
+  ``flow/corner_timing.tcl`` leaves such a latch out of the worst setup slack
+  and prints how many latches borrow. A latch whose data misses its closing
+  edge keeps its negative slack and counts.
+
 What is open
 ------------
 
