@@ -4,7 +4,7 @@ PYTHON   ?= python3
 PYTHON_EXE ?= python3
 CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build check test rtl cosim rtl_tb netlist_tb logic_reset layout layout_picture crossings crossings_record
+.PHONY: all build check test rtl cosim rtl_tb netlist_tb logic_reset layout layout_picture crossings crossings_record plots
 
 # CONVERT EIGHT DC INPUTS AT TT
 all: build
@@ -122,3 +122,10 @@ model_cp model_mc: layout
 	mkdir -p doc/records
 	$(PYTHON) -m mbascal.records write --run $(RECORD_RUNS)/$@/spec/$@/tt --output doc/records/$@.rst \
 	  --command "make $@"
+
+# DATASHEET PLOTS
+# Outside CI: the model bench at tt, then its spectrum and its DNL and INL.
+plots: layout
+	signoff sim signoff/mbascal.toml model --corner tt --out build/plots
+	$(PYTHON) -m mbascal.plots --run build/plots/spec/model/tt --output doc \
+	  --label "model, tt, extracted array; make plots, $$(date -u +%F), tree $$(git rev-parse --short HEAD)"
