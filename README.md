@@ -15,46 +15,59 @@ before the word is rounded to 10 bits.
  INN ─┬─[bootstrap N]── VGN ──┐  (x11)             │        │   (preamp, latch)   │
       └─────────────────── drivers N ── cdac N ───┴─ TOPN ─┘         ▲           │
  VREFP VCM VREFN ───────── drivers, top_reset           bias ─────────┘           │
- CLK RST_N CAL_EN ALPHA_IN ──────────── sar_sequencer (SystemVerilog) ◄───────────┘
+ CLK RST_N CAL_EN ALPHA_IN OFFSET_IN ── sar_sequencer (SystemVerilog) ◄───────────┘
                                           ├─ SAMPLE UP DN TOPRST to drivers and top_reset
-                                          └─ DOUT[9:0] DOUT_VALID CAL_DONE ALPHA_OUT
+                                          └─ DOUT[9:0] DOUT_VALID CAL_DONE ALPHA_OUT OFFSET_OUT
 ```
 
 ## Results
 
-The converter's figures are from one `signoff run signoff/mbascal.toml` of
-this tree on 2026-12-24 (report in `build/signoff/mbascal/`). Both sides'
-bridge arrays are the drawn `cdac` cell, extracted (capacitance only). Every
-other block is schematic with estimated wire loads, and no figure comes from
-the model, which is not built. Each figure is the worst over the corners tt,
-slow_cold (ss, 1.08 V, -40 C) and fast_hot (ff, 1.32 V, 105 C) unless the row
-says otherwise.
+The figures below come from `signoff sim signoff/mbascal.toml BENCH
+--corner C` runs of this tree on 2026-12-24, one run a bench and corner.
+Both sides' bridge arrays are the drawn `cdac` cell, extracted (capacitance
+only), and every other block is schematic with estimated wire loads. The
+model rows come from the real-number model with the extracted array's
+weights and the comparator's offset and noise rerun at the same corner.
+Each figure is the worst over tt, slow_cold (ss, 1.08 V, -40 C) and fast_hot
+(ff, 1.32 V, 105 C) unless the row says otherwise. `doc/datasheet.rst` has
+every corner's figures, the area and the plots.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| function: largest code error, eight DC inputs from -0.75 to +0.75 V, sequencer in Icarus | at most 2 LSB | 1 LSB | tt, fast_hot | extracted array, bench `whole` |
-| function_tt: largest code error, two DC inputs, sequencer as kit cells on transistors | at most 2 LSB | 0 LSB | tt | extracted array, bench `whole_tt` |
-| supply_current at 1.2 V and 2 MS/s, references excluded | at most 400 uA | 118.2 uA | tt | extracted array, bench `whole_tt` |
-| noise: comparator input-referred, estimated from .noise | at most 400 uV rms | 205.5 uV | fast_hot, 105 C | schematic, bench `comparator_noise` |
+| sndr: -1 dBFS sine at 999.3 kHz, after calibration | at least 56 dB | 58.32 dB | fast_hot | model, bench `model` |
+| dnl after calibration, worst of nominal and ±8 mV offset | at most 0.7 LSB | 0.437 LSB | every corner | model, bench `model` |
+| missing_codes after calibration | 0 | 0 | every corner | model, bench `model` |
+| dnl_uncalibrated (alpha 1, no preset) | printed | 1.0 LSB | every corner | model, bench `model` |
+| alpha_conversions: calibration frames until alpha is held | at most 8 | 8 | every corner | extracted array, bench `whole` |
+| alpha_step: measured w against w from the loaded array | at most 1 code | 0.64 code | fast_hot | extracted array, bench `whole` |
+| function: code error, eight DC inputs, after calibration | at most 2 LSB | 1 LSB | tt | extracted array, bench `whole` |
+| agreement: model against transistors, same eight inputs | at most 1 LSB | 1 LSB | slow_cold, fast_hot | extracted array and model, bench `whole` |
+| function_tt: two DC inputs, sequencer as kit cells | at most 2 LSB | 0 LSB | tt | extracted array, bench `whole_tt` |
+| supply_current at 1.2 V and 2 MS/s | at most 400 uA | 120.3 uA | tt | extracted array, bench `whole_tt` |
+| noise: comparator input-referred, from .noise | at most 400 uV rms | 205.5 uV | fast_hot, 105 C | schematic, bench `comparator_noise` |
 | offset: mean ± 3 sigma, 30 fixed-seed samples | within ±8 mV | -4.92 to +5.04 mV | tt | schematic, bench `comparator_offset` |
 | startup: bias to 5% of its current | at most 2 us | 0.064 us | slow_cold | schematic, bench `startup` |
+| logic_bench: failures of the self-checking bench | 0 | 0 | Cp 0 and 6.4 Cu | model with an ideal bridge, bench `logic` |
 | logic_reset: outputs unknown after reset | 0 | 0 | RTL | Icarus, bench `logic` |
-| sndr, dnl, missing_codes, agreement | | not measured | | the model is not built |
-| alpha_conversions, alpha_step | | not measured | | the calibration engine is not built |
-| logic_bench, route, setup_slack, hold_slack | | not measured | | the model and the flow are not built |
+| route: routing violations after the stock OpenROAD flow | 0 | 0 | | routed sequencer, bench `flow` |
+| setup_slack, 5% derate | at least 0 ns | 2.785 ns | slow Liberty (fast 3.404) | routed sequencer with its SPEF, bench `flow` |
+| hold_slack, 5% derate | at least 0 ns | 0.107 ns | fast Liberty (slow 0.325) | routed sequencer with its SPEF, bench `flow` |
 
-The noise stretch row (250 uV) is met as well. The project's own rows, from
-the same run, are: the bias also starts within 0.064 us with the supply
-already up and after a 10 ms ramp; the preamp tail keeps at least 75 mV above
-saturation, the preamp gain is at least 11.7, and a 0.1 LSB decision takes at
-most 1.9 ns (schematic); an MSB16 reference step settles in 2.7 ns and the
-move to VCM in 5.2 ns at slow_cold (extracted array, schematic drivers); the
-MSB16 sampling path is at most 346 ohm from 0 to 0.8 V, and no bootstrap
-device or MSB16 sample switch sees more than 1.36 V between two terminals,
-against the 1.65 V that the SG13G2 Process Specification (sections 2.1 to
-2.3) allows the thin-oxide devices (schematic). From the extracted array,
-`mbascal/netlist.py` reads w = 26.73 LSB-array codes and alpha = 1.1973 at
-tt, which `whole` sets on ALPHA_IN.
+The stretch rows are printed: SNDR reaches 58.3 to 58.9 dB against 59 dB,
+and the comparator noise meets 250 uV. The calibration found w = 26.49 at
+tt and slow_cold and 27.49 at fast_hot on transistors, against 26.80 to
+26.85 from the loaded array, and P = 0 (the nominal comparator has no
+offset). The project's own rows, from the same runs, are: the model's
+alpha (`lsb_weight`, at least 1.0) is 1.1963 to 1.2021; the bias also
+starts within 0.064 us with the supply already up and after a 10 ms ramp;
+the preamp tail keeps at least 75 mV above saturation, the preamp gain is
+at least 11.7, and a 0.1 LSB decision takes at most 1.9 ns (schematic); an
+MSB16 reference step settles in 2.7 ns and the move to VCM in 5.2 ns at
+slow_cold (extracted array, schematic drivers); the MSB16 sampling path is
+at most 346 ohm from 0 to 0.8 V, and no bootstrap device or MSB16 sample
+switch sees more than 1.36 V between two terminals, against the 1.65 V that
+the SG13G2 Process Specification (sections 2.1 to 2.3) allows the
+thin-oxide devices (schematic).
 
 The drawn array's figures are from `signoff run signoff/cdac.toml` on
 2026-12-24, extracted layout, with the array loaded as in the core (the
@@ -70,7 +83,10 @@ comparator's input, both top resets and 5 fF of wire on TOP):
 The cell is 69.25 x 65.45 um (4532 um2), with zero DRC errors in the kit's
 deck and an LVS match. `make crossings`, outside CI, runs each block's
 shortest bench at four crossings of process, supply, temperature and
-passives and writes `doc/crossings.rst`, which names its run.
+passives and writes `doc/crossings.rst`, which names its run. The records
+`make model_cp` and `make model_mc` write `doc/records/`: the model's DNL
+over the TOPL parasitic with a forced calibration error of ±0.3 code, and
+its Monte Carlo of the kit's MIM mismatch over 200 seeds.
 
 ## Blocks
 
@@ -86,18 +102,24 @@ passives and writes `doc/crossings.rst`, which names its run.
 | `comparator` | spice/comparator.sp | resistively loaded PMOS-input preamplifier, PMOS-input StrongARM latch and SR latch |
 | `bias` | spice/bias.sp | constant-gm bias with start-up for the preamplifier tail |
 | `mbascal_core` | spice/mbascal_core.sp | the macro: both sides, comparator, bias, sequencer and the kit buffers between logic and analog |
-| `sar_sequencer` | rtl/sar_sequencer.sv | frame, Vcm-based switching and the gain correction D = 32 M + alpha c, DOUT one frame after its sample |
+| `sar_sequencer` | rtl/sar_sequencer.sv | frame, Vcm-based switching, the start-up calibration of alpha and the offset preset, and the gain correction D = 32 M + alpha c, DOUT one frame after its sample |
 
 The sequencer is simulated as RTL in Icarus through ngspice's d_cosim
 (`benches/sar_sequencer_cosim.sp`) in `whole`, and as kit cells on
 transistors (`build/rtl/sar_sequencer.spice`, written by `rtl/synth.tcl` and
-`rtl/write_spice.py`) in `whole_tt`. The calibration engine is not built
-yet: the sequencer always takes ALPHA_IN, CAL_DONE stays low and ALPHA_OUT
-shows ALPHA_IN. The benches set ALPHA_IN from the capacitances of the
-netlist that sign-off hands them (`mbascal/netlist.py`), which is the
-extracted array since it is drawn. The analog blocks hold 791 transistors,
-and `whole` takes 273 to 292 s of analysis a corner and `whole_tt` 867 s in
-the run above.
+`rtl/write_spice.py`, 557 cells and 5096 transistors) in `whole_tt`. It goes
+through the kit's stock OpenROAD flow by `flow/run.py` (bench `flow`, 905
+cells on a 37731 um2 die). `whole` calibrates with CAL_EN high from zero
+state, and `whole_tt` runs with CAL_EN low and ALPHA_IN from the
+capacitances of the extracted array (`mbascal/netlist.py`). The analog
+blocks hold 791 transistors. `whole` takes 689 to 726 s of analysis a corner
+and `whole_tt` 1378 s (design note "Run time with the calibration engine").
+
+The real-number model (`model/mbascal_model.sv` around the same sequencer
+RTL, run by `mbascal/model.py`) takes its weights from the netlist that
+sign-off hands it and its comparator offset and noise from the comparator
+benches rerun at the corner. Bench `logic` runs a self-checking testbench
+around it (`benches/logic_tb.sv`).
 
 ## Macro ports
 
@@ -108,9 +130,10 @@ the run above.
 | INP, INN | analog in | 0 to 0.8 V each, common mode 0.4 V, full scale ±0.8 V differential |
 | CLK | in | 32 MHz, 16 cycles a conversion |
 | RST_N | in | asynchronous assert, synchronised release; the first frame starts at the second rising CLK edge after release |
-| CAL_EN, ALPHA_IN[10:0] | in | ALPHA_IN is unsigned with 10 fraction bits; CAL_EN has no effect yet |
-| DOUT[9:0], DOUT_VALID | out | offset binary; DOUT_VALID is high in cycle 1 of the frame after the sample |
-| CAL_DONE, ALPHA_OUT[10:0] | out | low, and ALPHA_IN, until the calibration engine is built |
+| CAL_EN | in | taken at the reset release: high calibrates, low takes ALPHA_IN and OFFSET_IN |
+| ALPHA_IN[10:0], OFFSET_IN[5:0] | in | alpha, unsigned with 10 fraction bits, and the signed preset code; static while running |
+| DOUT[9:0], DOUT_VALID | out | offset binary; DOUT_VALID is high in cycle 0 of the frame after the sample, and DOUT is valid only then |
+| CAL_DONE, ALPHA_OUT[10:0], OFFSET_OUT[5:0] | out | calibration done, and the alpha and preset code in use |
 
 ## Use
 
@@ -119,8 +142,11 @@ make          # synthesise the sequencer, draw the array, convert eight DC input
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`make layout_picture` redraws `doc/cdac_layout.png`, and `make crossings`
-reruns the crossings record.
+`make layout_picture` redraws `doc/cdac_layout.png`, `make plots` the
+model's plots in the datasheet, `make flow` runs the sequencer through the
+stock OpenROAD flow into `build/flow`, and `make crossings`, `make
+model_cp`, `make model_mc` and `make offset_crossing` rerun the records
+outside CI.
 
 `make check` needs `signoff`, the project's sign-off tool, on the PATH. Its
 last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -132,11 +158,15 @@ Verilog 13, Yosys with its read_slang front end, Magic and Netgen (through
 
 ## What is open
 
-`signoff/pending` lists every row, part and planted fault that is not met
-or not built, with its reason. The rows on the real-number model (SNDR, DNL,
-missing codes, agreement), the calibration rows on transistors and the logic
-bench wait for the model and the calibration engine. The OpenROAD flow of
-the sequencer and the datasheet are not built.
+`signoff/pending` lists every row, part and check that is not met or not
+built, with its reason. Every row of the specification is measured and met
+except the stretch rows, which gate nothing. Three checks of our own are not
+met: the calibration engine is 50 transistors over its budget of 1500 like
+for like (design note "Calibration engine over its transistor budget"),
+a noiseless calibration finds w within half a code rather than 1/8 (design
+note "Calibration: w on a half-code grid without noise"), and the bootstrap's
+boost depends on the SAMPLE edge. The calibration of MSB16 and MSB8, which
+would raise the Monte Carlo's DNL yield under MIM mismatch, is not built.
 
 The specification asks for a script of our own that measures the kit's rules
 LU.b and the wide-line spacing. We have not written it, because both rules
