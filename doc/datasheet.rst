@@ -151,3 +151,176 @@ The following are defined:
 - A comparator stuck at either level puts every calibration code at the
   window's edge, so every pair is repeated, CAL_DONE stays low and no word is
   put out. A word is never put out with an alpha other than the final one.
+
+Results
+-------
+
+Every figure below comes from a run of this design on 2026-12-24 at the
+corner named, one bench and corner a run (``signoff sim
+signoff/mbascal.toml BENCH --corner C``). The source says whether the
+figure comes from the real-number model, from transistors with the
+extracted array (every other block schematic, with estimated wire loads) or
+from the schematic alone. The corners are tt (tt, 1.2 V, 27 C), slow_cold
+(ss, 1.08 V, -40 C, wcs passives) and fast_hot (ff, 1.32 V, 105 C, bcs
+passives).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source, bench
+   * - SNDR, -1 dBFS at 999.3 kHz, after calibration
+     - at least 56 dB (59 stretch)
+     - 58.56 dB
+     - 58.88 dB
+     - 58.32 dB
+     - model, ``model``
+   * - DNL after calibration, worst of nominal and ±8 mV offset
+     - at most 0.7 LSB
+     - 0.437 LSB
+     - 0.437 LSB
+     - 0.437 LSB
+     - model, ``model``
+   * - Missing codes after calibration
+     - 0
+     - 0
+     - 0
+     - 0
+     - model, ``model``
+   * - DNL without calibration (alpha 1, no preset)
+     - printed
+     - 1.0 LSB
+     - 1.0 LSB
+     - 1.0 LSB
+     - model, ``model``
+   * - Alpha found with noise (own row, at least 1.0)
+     - at least 1.0
+     - 1.1963
+     - 1.2021
+     - 1.1963
+     - model, ``model``
+   * - Calibration frames until alpha is held
+     - at most 8
+     - 8
+     - 8
+     - 8
+     - extracted array, ``whole``
+   * - Measured w against w of the loaded array
+     - at most 1 code
+     - 0.33 code
+     - 0.31 code
+     - 0.64 code
+     - extracted array, ``whole``
+   * - Code error, eight DC inputs from -0.75 to +0.75 V
+     - at most 2 LSB
+     - 1 LSB
+     - 0 LSB
+     - 0 LSB
+     - extracted array, ``whole``
+   * - Model against transistors, the same inputs
+     - at most 1 LSB
+     - 0 LSB
+     - 1 LSB
+     - 1 LSB
+     - extracted array and model, ``whole``
+   * - Code error, sequencer as kit cells on transistors
+     - at most 2 LSB
+     - 0 LSB
+     -
+     -
+     - extracted array, ``whole_tt``
+   * - Supply current at 2 MS/s, references excluded
+     - at most 400 uA
+     - 120.3 uA
+     -
+     -
+     - extracted array, ``whole_tt``
+   * - Comparator noise, input-referred, at the corner's temperature
+     - at most 400 uV rms (250 stretch)
+     - 170.5 uV
+     - 140.8 uV
+     - 205.6 uV
+     - schematic, ``comparator_noise`` (estimate from .noise)
+   * - Comparator offset, mean ± 3 sigma of 30 samples
+     - within ±8 mV
+     - -4.92 to +5.04 mV
+     -
+     -
+     - schematic, ``comparator_offset``
+   * - Bias start-up after the supply ramp
+     - at most 2 us
+     - within 0.064 us at every corner
+     -
+     -
+     - schematic, ``startup``
+
+The noise figures are those that the model bench read from
+``comparator_noise`` at each corner. The offset and start-up figures are
+from ``signoff run signoff/mbascal.toml`` on 2026-12-24 before the
+calibration engine was added, which changed neither block. On transistors
+the calibration found w = 26.49 at tt and slow_cold and 27.49 at fast_hot,
+so alpha = 1.2080 and 1.1641, and P = 0. Without noise every calibration
+code repeats, so w is found on a half-code grid; the model with noise found
+alpha 1.1963 to 1.2021.
+
+The logic was checked by the self-checking testbench around the model
+(bench ``logic``, no failures in 2 x 502 checks at Cp of 0 and 6.4 Cu),
+the reset test (no unknown output) and the stock OpenROAD flow (bench
+``flow``: no routing violation, setup slack 2.785 ns at the slow Liberty
+corner, hold slack 0.107 ns at the fast one, 5% derate).
+
+The drawn array, from ``signoff run signoff/cdac.toml`` (extracted layout,
+loaded as in the core), has w of 26.821, 26.795 and 26.853 at tt,
+slow_cold and fast_hot, and a DNL of 0.422 LSB after any calibration within
+±0.3 code of w.
+
+Records outside CI, whose files name their runs: the model's DNL over the
+TOPL parasitic with a forced calibration error of ±0.3 code
+(``doc/records/model_cp.rst``) and its Monte Carlo of the kit's MIM mismatch
+over 200 seeds (``doc/records/model_mc.rst``).
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Source
+   * - Bridge arrays, two ``cdac`` cells of 69.25 x 65.45 um
+     - 9064 um2
+     - drawn, the cell's bounding box from ``signoff run signoff/cdac.toml``
+   * - Sequencer, 905 cells
+     - 23297 um2 core, 37731 um2 with the flow's margins
+     - placed and routed, bench ``flow``
+   * - Bootstraps, drivers, comparator, bias, top resets and buffers
+     - about 6300 um2
+     - estimated, not drawn: two 14 x 14 um bootstrap capacitors with
+       their plate margins (460 um2), the comparator's poly resistors
+       (about 600 um2), and 791 transistors and the 25 kit buffers' 250 at
+       about 5 um2 each with their wiring
+   * - Macro
+     - about 0.039 mm2 without the flow's margins
+     - sum of the above, partly estimated
+
+Plots
+-----
+
+.. figure:: model_spectrum.png
+
+   Output spectrum of the model at tt after calibration, 8192-point sine at
+   -1 dBFS (``make plots``).
+
+.. figure:: model_dnl_inl.png
+
+   DNL and INL against code of the model at tt after calibration, from a
+   ramp with 16 points a code and noise off (``make plots``).
+
+.. figure:: cdac_layout.png
+
+   One side's drawn bridge array (``make layout_picture``).
