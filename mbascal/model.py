@@ -95,13 +95,31 @@ def read_figures(text, names):
     return found
 
 
+def nominal_header(folder):
+    """The corner's header without the kit's mismatch sections, written into the folder.
+
+    Under a mismatch sample sign-off hands the sample's header. The model
+    stands for the nominal circuit at the corner, so its comparator and reset
+    runs use the same sections without their mismatch."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0].lower() == ".lib" and words[2].lower().endswith("_mismatch"):
+            line = f"{words[0]} {words[1]} {words[2][:-len('_mismatch')]}"
+        lines.append(line)
+    path = Path(folder) / "nominal_header.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def spice(folder, bench, names):
     """Run one comparator bench deck at the corner that signoff hands this command."""
     body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)[1]
     deck = folder / f"{bench}_run.sp"
     deck.write_text("\n".join([
         f"* {bench} at the corner, for the model",
-        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {nominal_header(folder)}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {Path(os.environ['PDK_ROOT']) / STDCELLS}",
     ]) + "\n" + body)
@@ -116,8 +134,9 @@ def spice(folder, bench, names):
 def comparator(folder):
     """Trip point and noise of the comparator at this corner, in volts, and the loads on TOP and TOPL in farads.
 
-    The offset deck runs with no mismatch sample, so its trip point is the
-    nominal circuit's. The noise deck runs at the corner's own temperature."""
+    Every deck runs on the nominal header, so the trip point is the nominal
+    circuit's even under a mismatch sample. The noise deck runs at the
+    corner's own temperature."""
     offset = spice(folder, "comparator_offset", ["offset_mv"])
     noise = spice(folder, "comparator_noise", ["noise_uv", "input_cap_ff"])
     reset = reset_capacitance(folder)
@@ -131,7 +150,7 @@ def reset_capacitance(folder):
     deck = folder / "top_reset_run.sp"
     deck.write_text("\n".join([
         "* top reset capacitance, for the model",
-        f".include {os.environ['SIGNOFF_HEADER']}",
+        f".include {nominal_header(folder)}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         "vcm vcm 0 {vcm}",
         "vtop top 0 dc {vcm} ac 1",

@@ -171,3 +171,18 @@ def test_ramp_covers_the_input_range():
     ramp = model.ramp(per_code=4)
     assert len(ramp) == 4096
     assert -0.8 < ramp.min() < -0.8 + 0.001 and 0.8 - 0.001 < ramp.max() < 0.8
+
+
+def test_nominal_header_drops_mismatch_sections(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 100001\n"
+                      ".lib /kit/cornerMOSlv.lib mos_tt_mismatch\n"
+                      ".lib /kit/cornerRES.lib res_typ_mismatch\n"
+                      ".lib /kit/cornerDIO.lib dio_tt\n"
+                      ".option seed=100001 method=gear\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    text = model.nominal_header(tmp_path).read_text()
+    assert ".lib /kit/cornerMOSlv.lib mos_tt\n" in text
+    assert ".lib /kit/cornerRES.lib res_typ\n" in text
+    assert ".lib /kit/cornerDIO.lib dio_tt\n" in text
+    assert "_mismatch" not in text
