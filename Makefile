@@ -108,6 +108,29 @@ crossings_record:
 	$(PYTHON) benches/crossings.py --runs $(CROSSING_RUNS) --output doc/crossings.rst \
 	  --benches "$(CROSSING_BENCHES)" --sampled "$(CROSSING_SAMPLED)" $(CROSSINGS)
 
+# WHOLE CONVERTER ON COMPARATOR MISMATCH
+# Outside CI, at tt: the plain run of whole and the two samples of OFFSET_SEED,
+# about 12 CPU minutes each. The seed was screened for a comparator offset above
+# 3 mV. The record is written even when a row fails.
+OFFSET_SEED = 0
+OFFSET_RUNS = build/offset_crossing
+OFFSET_JOBS = 3
+
+.PHONY: offset_crossing
+
+offset_crossing: build
+	mkdir -p $(OFFSET_RUNS)/logs
+	git rev-parse HEAD > $(OFFSET_RUNS)/logs/tree
+	git status --porcelain --untracked-files=no >> $(OFFSET_RUNS)/logs/tree
+	start=$$(date -u +%s); \
+	signoff sim benches/crossings.toml whole --corner tt --seed $(OFFSET_SEED) -j $(OFFSET_JOBS) \
+	  --out $(OFFSET_RUNS)/run > $(OFFSET_RUNS)/logs/signoff.log 2>&1; \
+	status=$$?; \
+	echo "$$start $$(date -u +%s) $$status" > $(OFFSET_RUNS)/logs/times
+	mkdir -p doc/records
+	$(PYTHON) benches/offset_crossing.py --runs $(OFFSET_RUNS) --seed $(OFFSET_SEED) --jobs $(OFFSET_JOBS) \
+	  --output doc/records/offset_crossing.rst
+
 # MODEL RECORDS
 # Outside CI, at tt. Each writes its record in doc/records/ whether its cases
 # pass or fail; a run that stops writes none.
