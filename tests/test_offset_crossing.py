@@ -105,3 +105,22 @@ def test_garbled_log_fails(tmp_path, change):
 def test_garbled_times_fail(tmp_path):
     with pytest.raises(SystemExit):
         offset_crossing.record(write(tmp_path, times="1798090000 soon 0"), 7, 3)
+
+
+def test_stopped_sample_is_recorded(tmp_path):
+    folder = write(tmp_path)
+    (folder / "run/spec/whole/tt_sample_70002/command.log").write_text(
+        "step_w = 26.7342\nTraceback (most recent call last):\n  File \"whole.py\", line 212, in main\n"
+        "RuntimeError: ngspice failed on comparator_noise (exit 0)\n")
+    text = offset_crossing.record(folder, 7, 3)
+    assert "Failed: sample 70002 stopped before its figures, with ``RuntimeError: ngspice failed" in text
+    assert "sample 70002  failed" in text
+    assert "Miss:" not in text
+    assert "The largest offset is in sample 70001, with P = +5." in text
+
+
+def test_stopped_plain_run_fails(tmp_path):
+    folder = write(tmp_path)
+    (folder / "run/spec/whole/tt/command.log").write_text("ValueError: CAL_DONE never rose, or fell again\n")
+    with pytest.raises(SystemExit):
+        offset_crossing.record(folder, 7, 3)
