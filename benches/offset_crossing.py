@@ -22,16 +22,19 @@ def seeds(seed):
 
 
 def read_whole(folder):
-    """Figures, inputs and the model's codes from one run of whole."""
+    """Figures, inputs and the model's codes from one run of whole, or the exception that stopped it."""
     log = folder / "command.log"
     if not log.is_file():
         raise SystemExit(f"offset_crossing: no command.log in {folder}")
     run = {"figures": {}, "inputs": {}, "model": {}, "failed": ""}
-    for line in log.read_text().splitlines():
+    text, _, raised = log.read_text().partition("Traceback (most recent call last):")
+    if raised:
+        last = [match for line in raised.splitlines() if (match := RAISED.match(line.strip()))]
+        run["failed"] = f"{last[-1].group(1)}: {last[-1].group(2).split('; see ')[0]}" if last else "an exception without its message"
+        return run
+    for line in text.splitlines():
         line = line.strip()
-        if match := RAISED.match(line):
-            run["failed"] = f"{match.group(1)}: {match.group(2)}"
-        elif match := FIGURE.match(line):
+        if match := FIGURE.match(line):
             try:
                 run["figures"][match.group(1)] = float(match.group(2))
             except ValueError:
@@ -42,9 +45,6 @@ def read_whole(folder):
         elif match := MODEL.match(line):
             index, code, transistors = map(int, match.groups())
             run["model"][index] = (code, transistors)
-    # A run that stopped on an exception is kept as a failure with its message.
-    if run["failed"]:
-        return run
     missing = [name for name in NEEDED if name not in run["figures"]]
     if missing:
         raise SystemExit(f"offset_crossing: {log} lacks {', '.join(missing)}")
@@ -72,7 +72,7 @@ def read_logs(folder):
     rows, netlists = {}, ""
     for line in paths["signoff.log"].read_text().splitlines():
         if match := ROW.match(line.strip()):
-            rows[match.group(1)] = (match.group(2), match.group(3))
+            rows[match.group(1)] = (match.group(2), match.group(3).split("; see ")[0])
         elif line.startswith("Not a sign-off."):
             netlists = line.removeprefix("Not a sign-off.").split(";")[0].strip()
     start, stop, status = map(int, fields)
@@ -107,7 +107,7 @@ def record(folder, seed, jobs):
     out += ["The sequencer measures the comparator offset in its calibration frames and presets",
             "the LSB array by P codes against it in every input frame (about 0.93 mV at the input",
             "a code). Here the whole converter calibrates and converts its eight DC inputs at tt",
-            f"on {SAMPLES} mismatch samples of the kit's models, beside the plain run without mismatch.",
+            f"on two mismatch samples of the kit's models, beside the plain run without mismatch.",
             "Every device with a mismatch model is drawn in a sample, the comparator, drivers,",
             "switches and MIM capacitors alike.", ""]
     out += [f"Seed {seed} was taken from a screen of the seeds that signoff draws for ``--seed``",
@@ -184,8 +184,8 @@ def record(folder, seed, jobs):
             f"- Date: {stamp(logs['start']):%Y-%m-%d %H:%M} to {stamp(logs['stop']):%Y-%m-%d %H:%M} UTC,"
             f" {(logs['stop'] - logs['start']) / 60:.1f} min on {jobs} processes.",
             f"- Tree: {logs['tree']}.",
-            f"- Netlists: {logs['netlists'] or 'not stated by the run'}, whole circuit on transistors",
-            "  with the sequencer's RTL in Icarus.", ""]
+            f"- Netlists, as signoff states them: {logs['netlists'] or 'not stated by the run'}. The whole",
+            "  circuit is on transistors, with the sequencer's RTL in Icarus.", ""]
     rows = [[name, f"{run['figures']['cpu_s']:.0f}", f"{run['figures']['timepoints']:.0f}"] for name, run in done.items()]
     out += table(["Run", "ngspice CPU (s)", "Timepoints"], rows)
     return "\n".join(out).rstrip() + "\n"

@@ -12,7 +12,7 @@ SIGNOFF_LOG = """\
 whole tt: error_lsb=1, agree_lsb=0
 whole tt mismatch: error_lsb=1..3(sigma 1.41), agree_lsb=0..1(sigma 0.707)
 row function, met: 1 LSB (at most 2) at tt
-row function_mismatch, missed: 3 LSB (at most 2) at tt, every one of 2 samples
+row function_mismatch, missed: 3 LSB (at most 2) at tt, every one of 2 samples; see /tmp/run/command.log
 Not a sign-off. Configured netlists; runs in build/offset_crossing/run/spec
 """
 
@@ -63,6 +63,7 @@ def test_record(tmp_path):
     assert "15.0 min on 3 processes" in text
     assert "with uncommitted changes to benches/crossings.toml" in text
     assert "signoff sim exited with 1." in text
+    assert "/tmp/run" not in text
 
 
 def test_largest_offset_in_either_order(tmp_path):
@@ -111,16 +112,19 @@ def test_stopped_sample_is_recorded(tmp_path):
     folder = write(tmp_path)
     (folder / "run/spec/whole/tt_sample_70002/command.log").write_text(
         "step_w = 26.7342\nTraceback (most recent call last):\n  File \"whole.py\", line 212, in main\n"
-        "RuntimeError: ngspice failed on comparator_noise (exit 0)\n")
+        "    loaded = model.corner_sides(work)\n"
+        "RuntimeError: ngspice failed on comparator_noise (exit 0); see /tmp/run/model\n")
     text = offset_crossing.record(folder, 7, 3)
     assert "Failed: sample 70002 stopped before its figures, with ``RuntimeError: ngspice failed" in text
     assert "sample 70002  failed" in text
     assert "Miss:" not in text
     assert "The largest offset is in sample 70001, with P = +5." in text
+    assert "/tmp/run" not in text
 
 
 def test_stopped_plain_run_fails(tmp_path):
     folder = write(tmp_path)
-    (folder / "run/spec/whole/tt/command.log").write_text("ValueError: CAL_DONE never rose, or fell again\n")
+    (folder / "run/spec/whole/tt/command.log").write_text(
+        "Traceback (most recent call last):\nValueError: CAL_DONE never rose, or fell again\n")
     with pytest.raises(SystemExit):
         offset_crossing.record(folder, 7, 3)
