@@ -60,6 +60,12 @@ What was seen
   exits with an error after writing the record.
 - On sample 100001, agree_lsb is 1 and the model's P is -3, against +4 on
   transistors.
+- For the negative sign we also ran ``signoff sim benches/crossings.toml
+  whole --corner tt --seed 11 -j 3`` (2026-12-24, 06:17 UTC), whose first
+  sample read -4.5 codes in the screen. Both samples (110001 and 110002)
+  stopped within two minutes on the same error, and we stopped the plain
+  run, which repeats the one above. A negative preset has therefore not
+  been converted on transistors.
 
 Cause
 -----
@@ -91,6 +97,9 @@ What is left
 ------------
 
 - ``function_mismatch`` stays not measured until the model's benches stop
-  drawing mismatch, and the record keeps sample 100002 as a failure.
+  drawing mismatch, and the record keeps sample 100002 as a failure. Three
+  of the four samples tried stopped this way.
+- Seed 11 (P near -4) is the case for the negative sign once the model's
+  benches run.
 - On a sample, agree_lsb is not a comparison with the model and is printed
   only for completeness.
