@@ -110,7 +110,7 @@ crossings_record:
 
 # WHOLE CONVERTER ON COMPARATOR MISMATCH
 # Outside CI, at tt: the plain run of whole and the two samples of OFFSET_SEED,
-# about 12 CPU minutes each. The seed was screened for a comparator offset above
+# about 10 CPU minutes each. The seed was screened for a comparator offset above
 # 3 mV. The record is written even when a row fails.
 OFFSET_SEED = 10
 OFFSET_RUNS = build/offset_crossing

@@ -108,8 +108,8 @@ def record(folder, seed, jobs):
             "the LSB array by P codes against it in every input frame (about 0.93 mV at the input",
             "a code). Here the whole converter calibrates and converts its eight DC inputs at tt",
             f"on two mismatch samples of the kit's models, beside the plain run without mismatch.",
-            "Every device with a mismatch model is drawn in a sample, the comparator, drivers,",
-            "switches and MIM capacitors alike.", ""]
+            "Every kit device with a mismatch model gets its own draw in a sample, not the",
+            "comparator alone.", ""]
     out += [f"Seed {seed} was taken from a screen of the seeds that signoff draws for ``--seed``",
             "(sample k of seed S is ``.option seed`` 10000 S + k). The screen ran the same deck,",
             "stopped after the first calibration pair, and read the LSB-array code of each frame",
