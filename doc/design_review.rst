@@ -61,9 +61,10 @@ not built, or a case that misses, is said so.
        offset is to be cancelled in the analog domain instead (see S1).
      - Bench ``logic`` at +8 and -8 mV: the offset left after the
        preset within 0.5 LSB, midscale within one code, codes 0 and 1023
-       reached. The crossing run of ``whole`` on a comparator mismatch
-       sample is in the design note "Whole converter on an offset
-       sample".
+       reached. ``make offset_crossing`` (doc/records/offset_crossing.rst):
+       ``whole`` on transistors at tt on comparator mismatch samples,
+       one with more than 3 mV of offset (design note "Offset preset on
+       a comparator mismatch sample").
    * - R5
      - Transmission-gate sample switches at 1.08 V and slow_cold leave a
        band from about 0.42 to 0.63 V where neither device conducts well;
