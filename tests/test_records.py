@@ -47,3 +47,10 @@ def test_missing_record_fails(tmp_path):
     (tmp_path / "record.json").write_text("{\"kind\": \"cp\"")
     with pytest.raises(json.JSONDecodeError):
         records.write(tmp_path, tmp_path / "out.rst", "make model_cp", "abc1234")
+
+
+def test_record_without_a_tree_fails(tmp_path):
+    (tmp_path / "record.json").write_text(json.dumps({"kind": "cp", "corner": "tt", "rows": [], "seconds": 1.0,
+                                                      "offset_mv": 0.0, "noise_uv": 170.0}))
+    with pytest.raises(ValueError, match="no tree"):
+        records.write(tmp_path, tmp_path / "out.rst", "make model_cp")
