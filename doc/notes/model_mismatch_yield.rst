@@ -2,10 +2,12 @@ Model: DNL yield under MIM mismatch
 ===================================
 
 ``make model_mc`` (model with the extracted array, tt, 2026-12-24, record
-"MIM mismatch Monte Carlo of the model") gives a DNL yield of 86.5% against
+"MIM mismatch Monte Carlo of the model") gives a DNL yield of 86.0% against
 0.7 LSB over 200 dice, with one die missing a code, and an SNDR yield of
-100% against 56 dB (worst 57.42 dB). The budget expected a DNL failure rate
-of 3 to 8%.
+100% against 56 dB (worst 56.72 dB). Each die is calibrated by the
+sequencer itself with noise on. The first run of the record, with alpha set
+from each die's weights instead (CAL_EN low), gave 86.5% and 100% (worst
+57.42 dB). The budget expected a DNL failure rate of 3 to 8%.
 
 Cause
 -----
@@ -20,9 +22,9 @@ Cause
 Fix
 ---
 
-None yet. The calibration engine can measure MSB16 and MSB8 with the same
-pairs of frames once it is built, which is the cheapest way to a higher
-yield.
+None yet. The calibration engine could measure MSB16 and MSB8 with the
+same pairs of frames, which is the cheapest way to a higher yield. That is
+not built, and it stays in the pending list.
 
 What is left
 ------------
