@@ -153,12 +153,11 @@ def record(folder, seed, jobs):
             f"inputs lie within {spread * 1e3:.2f} mV of it.", ""]
 
     out += ["Agreement with the model", "------------------------", ""]
-    out += ["The model has no mismatch of its own. Its comparator trip point is the figure of the",
-            "comparator offset testbench, run at the same corner with the same header, so in a",
-            "sample it is that testbench's own draw of the comparator, not the draw that the whole",
-            "deck holds (model P above). On a sample, agree_lsb therefore compares the transistor",
-            "codes, cancelled against their own offset, with model codes cancelled against another",
-            "offset. It is printed for completeness and does not test the preset. The",
+    out += ["The model stands for the nominal circuit. Its comparator benches run on the corner's",
+            "header without the kit's mismatch sections, also in a sample, so its trip point and",
+            "its P are the plain circuit's. On a sample, agree_lsb therefore compares the",
+            "transistor codes, with the sample's offset cancelled by its own preset, against",
+            "codes without any offset, and within one LSB it shows what the preset leaves. The",
             "specification's agreement row is judged on the plain run.", ""]
 
     out += ["Rows", "----", ""]
