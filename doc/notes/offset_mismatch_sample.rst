@@ -87,19 +87,21 @@ mismatch in a different deck.
 Fix
 ---
 
-None in the design. The preset works on the sample with the larger
-offset. The model's benches are not part of this record, so we left them
-alone. Running them with the typical header whatever the sample (the
-kit's sections without ``_mismatch`` and no seed) would give the model
-the plain comparator again and keep the decision check out of the way.
+The model's corner benches (``mbascal/model.py``) now run on the corner's
+header with the kit's mismatch sections replaced by their nominal ones, so
+the model stands for the plain circuit under any sample. ``make
+offset_crossing`` was then rerun on the merged tree (2026-12-24, 06:19 to
+06:29 UTC, record "Offset preset on comparator mismatch samples"). Both
+samples of seed 10 converted:
+
+- Sample 100001: P = +4 (3.7 mV), alpha_out 1.1855, every input within
+  1 LSB of the ideal code, agree_lsb 1 against the model without offset.
+- Sample 100002: P = +1, every input within 1 LSB.
+- ``function_mismatch`` is met with 1 LSB on both samples.
 
 What is left
 ------------
 
-- ``function_mismatch`` stays not measured until the model's benches stop
-  drawing mismatch, and the record keeps sample 100002 as a failure. Three
-  of the four samples tried stopped this way.
-- Seed 11 (P near -4) is the case for the negative sign once the model's
-  benches run.
-- On a sample, agree_lsb is not a comparison with the model and is printed
-  only for completeness.
+- A negative preset of several codes (seed 11, about -4 codes in the
+  screen) has not been converted on transistors. The logic bench covers
+  both signs on the model.
