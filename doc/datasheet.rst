@@ -281,7 +281,11 @@ slow_cold and fast_hot, and a DNL of 0.422 LSB after any calibration within
 Records outside CI, whose files name their runs: the model's DNL over the
 TOPL parasitic with a forced calibration error of ±0.3 code
 (``doc/records/model_cp.rst``) and its Monte Carlo of the kit's MIM mismatch
-over 200 seeds (``doc/records/model_mc.rst``).
+over 200 seeds (``doc/records/model_mc.rst``), whose DNL yield is 86.0%
+against 0.7 LSB and SNDR yield 100% against 56 dB, because the MSB array's
+mismatch is not calibrated. On transistors, ``whole`` on a comparator
+mismatch sample with 3.7 mV of offset calibrated to P = +4 and converted every
+input within 1 LSB (``doc/records/offset_crossing.rst``).
 
 Area
 ----
