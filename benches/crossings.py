@@ -5,6 +5,10 @@ import sys
 import tomllib
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from mbascal.rst import table  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/crossings.toml"
 FIGURES = re.compile(r"^(\w+) ([^:]+): (\w+=.*)$")
@@ -65,14 +69,6 @@ def tree(folder):
     if changed:
         return f"commit {commit} with uncommitted changes to {', '.join(changed)}"
     return f"commit {commit}, clean"
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
 
 
 def passives(corner):

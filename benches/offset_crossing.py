@@ -4,6 +4,10 @@ import re
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from mbascal.rst import table  # noqa: E402
+
 CONFIG = "benches/crossings.toml"
 SAMPLES = 2                   # samples of the function_mismatch row
 CODE_MV = 0.93                # one LSB-array code at the input, at alpha near 1.2
@@ -77,14 +81,6 @@ def read_logs(folder):
             netlists = line.removeprefix("Not a sign-off.").split(";")[0].strip()
     start, stop, status = map(int, fields)
     return {"tree": tree, "start": start, "stop": stop, "exit": status, "rows": rows, "netlists": netlists}
-
-
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule, ""]
 
 
 def record(folder, seed, jobs):

@@ -52,7 +52,7 @@ tail_margin         comparator_noise.tail_margin_mv  at least 50 mV             
 preamp_gain         comparator_noise.preamp_gain     at least 10                   met, 12.1283         met, 11.4522       met, 11.6918       met, 12.194
 decision_time       comparator_noise.decide_ns       at most 5 ns                  met, 1.8758 ns       met, 0.9983 ns     met, 1.806 ns      met, 0.6922 ns
 reference_settling  dac_settle.ref_settle_ns         at most 12 ns                 met, 2.7336 ns       met, 1.3307 ns     met, 2.287 ns      met, 1.7685 ns
-vcm_settling        dac_settle.vcm_settle_ns         at most 15 ns                 met, 5.2038 ns       met, 5.3728 ns     met, 6.7914 ns     met, 3.0252 ns
+vcm_settling        dac_settle.vcm_settle_ns         at most 12 ns                 met, 5.2038 ns       met, 5.3728 ns     met, 6.7914 ns     met, 3.0252 ns
 tracking            sample_ron.track_err_mv          at most 0.39 mV               met, 5.55112e-14 mV  met, 0.0037 mV     met, 0.0001 mV     met, 5.55112e-14 mV
 sample_resistance   sample_ron.ron_msb16_ohm         at most 1000 ohm              met, 346.4486 ohm    met, 210.9645 ohm  met, 401.7435 ohm  met, 128.39 ohm
 bootstrap_stress    sample_ron.stress_v              at most 1.65 V                met, 1.15934 V       met, 1.11522 V     met, 1.13191 V     met, 1.3666 V

@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from mbascal import linearity, model
+from mbascal.rst import table
 
 WORKERS = 2
 CP_UNITS = (0.0, 0.5, 1.0, 1.5, 2.0)
@@ -81,14 +82,6 @@ def measure(kind):
 
 
 # RECORD TEXT
-def table(header, rows):
-    widths = [max(len(str(cell)) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule, "  ".join(str(cell).ljust(width) for cell, width in zip(header, widths)).rstrip(), rule]
-    lines += ["  ".join(str(cell).ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
-    return lines + [rule]
-
-
 def cp_text(record):
     rows = record["rows"]
     lines = ["DNL of the model over the TOPL parasitic", "=" * 40, "",
@@ -99,7 +92,7 @@ def cp_text(record):
     lines += table(["Cp (Cu)", "w", "error (codes)", "alpha", "DNL (LSB)", "missing", "result"],
                    [[f"{row['cp_units']:.1f}", f"{row['w']:.3f}", f"{row['error']:+.1f}", f"{row['alpha']:.4f}",
                      f"{row['dnl']:.3f}", row["missing"],
-                     "pass" if row["dnl"] <= DNL_LIMIT and row["missing"] == 0 else "FAIL"] for row in rows])
+                     "pass" if row["dnl"] <= DNL_LIMIT and row["missing"] == 0 else "FAIL"] for row in rows], gap=False)
     failures = [row for row in rows if row["dnl"] > DNL_LIMIT or row["missing"]]
     lines += ["", f"{len(failures)} of {len(rows)} cases fail."]
     return lines
@@ -122,7 +115,7 @@ def mc_text(record):
         ["DNL, missing codes", f"{DNL_LIMIT} LSB, none", f"{dnl_pass.mean():.1%}", f"{dnl.mean():.3f} LSB",
          f"{dnl.max():.3f} LSB"],
         ["SNDR", f"{SNDR_LIMIT} dB", f"{np.mean(sndr >= SNDR_LIMIT):.1%}", f"{sndr.mean():.2f} dB",
-         f"{sndr.min():.2f} dB"]])
+         f"{sndr.min():.2f} dB"]], gap=False)
     failing = [row for row in rows if row["dnl"] > DNL_LIMIT or row["missing"] or row["sndr"] < SNDR_LIMIT]
     lines += ["", f"{len(failing)} of {len(rows)} dice fail a limit."]
     if failing:
@@ -130,7 +123,7 @@ def mc_text(record):
         lines += table(["Seed", "w", "measured w", "DNL (LSB)", "missing", "SNDR (dB)"],
                        [[row["seed"], f"{row['w']:.3f}", f"{row.get('measured_w', float('nan')):.3f}",
                          f"{row['dnl']:.3f}", row["missing"], f"{row['sndr']:.2f}"]
-                        for row in failing])
+                        for row in failing], gap=False)
     return lines
 
 
