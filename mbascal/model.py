@@ -327,13 +327,14 @@ def main(argv=None):
     print(f"noise_uv = {found['noise_rms'] * 1e6:.2f}")
     print(f"top_load_ff = {found['top_load'] * 1e15:.2f}")
     print(f"topl_load_ff = {found['topl_load'] * 1e15:.2f}")
-    print(f"w = {side_p['w']:.4f}")
+    print(f"w_array = {side_p['w']:.4f}")
     print(f"ktc_uv = {math.sqrt(2 * 1.380649e-23 * (float(os.environ['SIGNOFF_TEMP']) + 273.15) / side_p['top_cap']) * 1e6:.2f}")
     calibrate = args.calibration == "sequencer"
 
     # SINE, NOMINAL OFFSET
     values = corner_values(side_p, side_n, found, cal_en=calibrate)
     result = run(folder, values, sine(), "sine")
+    print(f"w = {32 / result['alpha']:.4f}")
     print(f"alpha = {result['alpha']:.4f}")
     print(f"P = {result['preset']}")
     print(f"sndr_db = {linearity.sndr_db(result['codes'], SINE_CYCLES):.3f}")
