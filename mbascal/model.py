@@ -328,6 +328,7 @@ def main(argv=None):
     print(f"top_load_ff = {found['top_load'] * 1e15:.2f}")
     print(f"topl_load_ff = {found['topl_load'] * 1e15:.2f}")
     print(f"w_array = {side_p['w']:.4f}")
+    print(f"alpha_array = {32 / side_p['w']:.4f}")
     print(f"ktc_uv = {math.sqrt(2 * 1.380649e-23 * (float(os.environ['SIGNOFF_TEMP']) + 273.15) / side_p['top_cap']) * 1e6:.2f}")
     calibrate = args.calibration == "sequencer"
 
