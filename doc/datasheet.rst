@@ -197,8 +197,14 @@ passives).
      - 1.0 LSB
      - 1.0 LSB
      - model, ``model``
-   * - Alpha found with noise (own row, at least 1.0)
+   * - Alpha of the loaded array, 32 / w (own row ``lsb_weight``)
      - at least 1.0
+     - 1.1931
+     - 1.1942
+     - 1.1917
+     - model weights, ``model``
+   * - Alpha found by the model's calibration with noise
+     - printed
      - 1.1963
      - 1.2021
      - 1.1963

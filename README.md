@@ -57,8 +57,9 @@ The stretch rows are printed: SNDR reaches 58.3 to 58.9 dB against 59 dB,
 and the comparator noise meets 250 uV. The calibration found w = 26.49 at
 tt and slow_cold and 27.49 at fast_hot on transistors, against 26.80 to
 26.85 from the loaded array, and P = 0 (the nominal comparator has no
-offset). The project's own rows, from the same runs, are: the model's
-alpha (`lsb_weight`, at least 1.0) is 1.1963 to 1.2021; the bias also
+offset). The project's own rows, from the same runs, are: the loaded
+array's alpha in the model (`lsb_weight`, at least 1.0) is 1.1917 to 1.1942,
+and the model's calibration with noise found 1.1963 to 1.2021; the bias also
 starts within 0.064 us with the supply already up and after a 10 ms ramp;
 the preamp tail keeps at least 75 mV above saturation, the preamp gain is
 at least 11.7, and a 0.1 LSB decision takes at most 1.9 ns (schematic); an
