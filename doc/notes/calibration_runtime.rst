@@ -41,6 +41,13 @@ its frames (32 s a frame), and the hold-off frames cost little because
 nothing switches. ``whole_tt`` costs about 49 ms a Newton iteration, and the
 engine's cells add work to every iteration even while its clock is gated.
 
+The clean-clone run of ``.ci/run`` on 2026-12-24 (tree b119445, 8 cores,
+empty HOME, ``signoff run`` on both configurations) took 1657 s in all, with
+SIGNOFF PASS on both. There ``whole`` took 466 s at tt, 494 s at slow_cold
+and 461 s at fast_hot, and ``whole_tt`` 1038 s, with the same timepoints and
+iterations as above: the CPU times in the table are higher because more
+runs shared the cores.
+
 What is left
 ------------
 
