@@ -77,10 +77,11 @@ Ports
      - high once a calibration has finished and its alpha is in use
    * - ALPHA_OUT[10:0]
      - out
-     - alpha in use
+     - alpha in use; while a calibration runs it shows working values,
+       and is valid once CAL_DONE is high
    * - OFFSET_OUT[5:0]
      - out
-     - preset code in use
+     - preset code in use, valid once CAL_DONE is high when calibrating
 
 Conversion timing
 -----------------
