@@ -24,6 +24,13 @@ def alpha_word(alpha):
     return word
 
 
+def preset_value(word):
+    """The signed preset code P of the six-bit OFFSET_OUT word (two's complement)."""
+    if not isinstance(word, int) or not 0 <= word < 64:
+        raise ValueError(f"not a six-bit OFFSET_OUT word: {word!r}")
+    return word - 64 if word >= 32 else word
+
+
 def calibrated_code(decisions, alpha):
     """DOUT from the eleven raw decisions (+1 or -1, s0 first) and alpha."""
     if len(decisions) != 11 or any(s not in (-1, 1) for s in decisions):

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mbascal import codes, linearity, netlist
+from mbascal import codes, linearity, netlist, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "model/mbascal_model.sv", ROOT / "rtl/sar_sequencer.sv"]
@@ -113,22 +113,17 @@ def nominal_header(folder):
     return path
 
 
-def spice(folder, bench, names):
+def spice(folder, header, bench, names):
     """Run one comparator bench deck at the corner that signoff hands this command."""
     body = (ROOT / f"benches/{bench}.sp").read_text().split("\n", 1)[1]
     deck = folder / f"{bench}_run.sp"
     deck.write_text("\n".join([
         f"* {bench} at the corner, for the model",
-        f".include {nominal_header(folder)}",
+        f".include {header}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         f".include {Path(os.environ['PDK_ROOT']) / STDCELLS}",
     ]) + "\n" + body)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, check=False)
-    log = result.stdout + result.stderr
-    (folder / f"{bench}_run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Tran.*aborted|doAnalyses", log, re.M):
-        raise RuntimeError(f"ngspice failed on {bench} (exit {result.returncode}); see {folder / bench}_run.log")
-    return read_figures(log, names)
+    return read_figures(ngspice.batch(deck, f"{bench}_run.log", bench), names)
 
 
 def comparator(folder):
@@ -137,20 +132,21 @@ def comparator(folder):
     Every deck runs on the nominal header, so the trip point is the nominal
     circuit's even under a mismatch sample. The noise deck runs at the
     corner's own temperature."""
-    offset = spice(folder, "comparator_offset", ["offset_mv"])
-    noise = spice(folder, "comparator_noise", ["noise_uv", "input_cap_ff"])
-    reset = reset_capacitance(folder)
+    header = nominal_header(folder)
+    offset = spice(folder, header, "comparator_offset", ["offset_mv"])
+    noise = spice(folder, header, "comparator_noise", ["noise_uv", "input_cap_ff"])
+    reset = reset_capacitance(folder, header)
     return {"trip_point": offset["offset_mv"] * 1e-3, "noise_rms": noise["noise_uv"] * 1e-6,
             "input_cap": noise["input_cap_ff"] * 1e-15,
             "top_load": noise["input_cap_ff"] * 1e-15 + reset["top"] + TOP_WIRE_F, "topl_load": reset["topl"]}
 
 
-def reset_capacitance(folder):
+def reset_capacitance(folder, header):
     """Capacitance of the open top reset switches on TOP and TOPL, from an AC run at the corner."""
     deck = folder / "top_reset_run.sp"
     deck.write_text("\n".join([
         "* top reset capacitance, for the model",
-        f".include {nominal_header(folder)}",
+        f".include {header}",
         f".include {os.environ['SIGNOFF_NETLIST']}",
         "vcm vcm 0 {vcm}",
         "vtop top 0 dc {vcm} ac 1",
@@ -165,12 +161,7 @@ def reset_capacitance(folder):
         ".endc",
         ".end",
     ]) + "\n")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, check=False)
-    log = result.stdout + result.stderr
-    (folder / "top_reset_run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error", log, re.M):
-        raise RuntimeError(f"ngspice failed on the top reset (exit {result.returncode})")
-    found = read_figures(log, ["top_ff", "topl_ff"])
+    found = read_figures(ngspice.batch(deck, "top_reset_run.log", "top_reset"), ["top_ff", "topl_ff"])
     return {"top": found["top_ff"] * 1e-15, "topl": found["topl_ff"] * 1e-15}
 
 
@@ -259,9 +250,8 @@ def run(folder, values, inputs, name="model"):
     missing = [k for k in range(1, len(inputs) + 1) if k not in words]
     if missing:
         raise ValueError(f"no word for {len(missing)} inputs, the first at index {missing[0]}")
-    offset = outputs["offset_out"]
     return {"codes": np.array([words[k] for k in range(1, len(inputs) + 1)]),
-            "alpha": outputs["alpha_out"] / 1024, "preset": offset - 64 if offset >= 32 else offset,
+            "alpha": outputs["alpha_out"] / 1024, "preset": outputs["offset_out"],
             "cal_done": outputs["cal_done"], "cycles": outputs["cycles"]}
 
 
@@ -284,17 +274,6 @@ def corner_sides(folder, found=None, mismatch_seed=None, topl_extra=0.0):
 def corner_values(side_p, side_n, found, **options):
     return parameters(side_p, side_n, found, float(os.environ["SIGNOFF_TEMP"]),
                       float(os.environ["SIGNOFF_VREF"]), float(os.environ["SIGNOFF_VCM"]), **options)
-
-
-def agreement(inputs, folder=None, calibrate=True):
-    """Calibrated codes of DC inputs at this corner, without noise, and the alpha and preset in use.
-
-    This is the model's side of the whole converter's agreement row."""
-    folder = Path(folder or os.environ["SIGNOFF_DIR"])
-    side_p, side_n, found = corner_sides(folder)
-    values = corner_values(side_p, side_n, found, noise=False, cal_en=calibrate)
-    result = run(folder, values, inputs, "agreement")
-    return result["codes"].tolist(), result["alpha"], result["preset"]
 
 
 # STIMULI

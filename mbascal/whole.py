@@ -3,11 +3,10 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
-from mbascal import codes, netlist, supply, waves
+from mbascal import codes, netlist, ngspice, supply, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 CYCLE = 31.25e-9
@@ -85,13 +84,7 @@ def deck(folder, view, values, stop, alpha, start, calibrate=False, first=0):
 
 def simulate(path):
     """Run ngspice in batch and return its log; a failed run raises."""
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=path.parent,
-                            capture_output=True, text=True, check=False)
-    log = result.stdout + result.stderr
-    (path.parent / "whole_run.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^Error|simulation\(s\) aborted|Tran.*aborted|doAnalyses", log, re.M):
-        raise RuntimeError(f"ngspice failed (exit {result.returncode}); see {path.parent / 'whole_run.log'}")
-    return log
+    return ngspice.batch(path, "whole_run.log")
 
 
 def cpu_record(log):
@@ -129,9 +122,8 @@ def calibration(times, columns, threshold):
             word = 2 * word + (1 if columns[name][-1] > threshold else 0)
         return word
 
-    offset = held(OFFSET_BITS)
     return {"frames": len(frames), "done_s": done, "alpha_word": held(ALPHA_BITS),
-            "preset": offset - 64 if offset >= 32 else offset}
+            "preset": codes.preset_value(held(OFFSET_BITS))}
 
 
 def measure(path, count, threshold, current, settle=0):

@@ -98,3 +98,16 @@ def test_errors_reject_garbled():
         codes.code_errors([1024], [0.0])
     with pytest.raises(ValueError):
         codes.code_errors(["512"], [0.0])
+
+
+def test_preset_value_is_twos_complement():
+    assert codes.preset_value(0) == 0
+    assert codes.preset_value(9) == 9
+    assert codes.preset_value(55) == -9
+    assert codes.preset_value(33) == -31
+
+
+@pytest.mark.parametrize("word", [-1, 64, 9.0, None])
+def test_preset_value_needs_a_six_bit_word(word):
+    with pytest.raises(ValueError):
+        codes.preset_value(word)
