@@ -48,6 +48,12 @@ and 461 s at fast_hot, and ``whole_tt`` 1038 s, with the same timepoints and
 iterations as above: the CPU times in the table are higher because more
 runs shared the cores.
 
+The last clean-clone run (tree ae3cd35, after a change to the benches'
+Python only) took 1922 s with SIGNOFF PASS on both configurations:
+``whole`` 607, 664 and 587 s at tt, slow_cold and fast_hot, ``whole_tt``
+1215 s, with the same timepoints and iterations again. The spread between
+the two clean-clone runs is the machine's load, not the circuit.
+
 What is left
 ------------
 

@@ -113,9 +113,9 @@ through the kit's stock OpenROAD flow by `flow/run.py` (bench `flow`, 905
 cells on a 37731 um2 die). `whole` calibrates with CAL_EN high from zero
 state, and `whole_tt` runs with CAL_EN low and ALPHA_IN from the
 capacitances of the extracted array (`mbascal/netlist.py`). The analog
-blocks hold 791 transistors. In the clean-clone run of `.ci/run` on
-2026-12-24 (tree b119445, 8 cores, empty HOME), `whole` took 461 to 494 s of
-analysis a corner, `whole_tt` 1038 s, and all of CI 1657 s, with SIGNOFF PASS
+blocks hold 791 transistors. In the last clean-clone run of `.ci/run` on
+2026-12-24 (tree ae3cd35, 8 cores, empty HOME), `whole` took 587 to 664 s of
+analysis a corner, `whole_tt` 1215 s, and all of CI 1922 s, with SIGNOFF PASS
 on both configurations (design note "Run time with the calibration engine").
 
 The real-number model (`model/mbascal_model.sv` around the same sequencer
