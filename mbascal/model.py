@@ -322,7 +322,7 @@ def main(argv=None):
     # HISTOGRAMS AT THREE OFFSETS, EACH WITH ITS OWN CALIBRATION
     # Noise is off here. With 16 points a code, noise moves single counts and
     # reads as up to 0.3 LSB of DNL that the transfer curve does not have.
-    worst_dnl, worst_missing = 0.0, 0
+    worst_dnl, worst_missing, quiet_alphas = 0.0, 0, []
     cases = [("nominal", found["trip_point"]), ("plus_8mv", FORCED_OFFSETS_V[0]), ("minus_8mv", FORCED_OFFSETS_V[1])]
     for label, trip_point in cases:
         forced = {**found, "trip_point": trip_point}
@@ -331,8 +331,13 @@ def main(argv=None):
         dnl, missing = dnl_of(result)
         print(f"# offset {label}: alpha {result['alpha']:.4f}, P {result['preset']}, dnl {dnl:.3f} LSB, missing {missing}")
         worst_dnl, worst_missing = max(worst_dnl, dnl), max(worst_missing, missing)
+        quiet_alphas.append(result["alpha"])
     print(f"dnl_lsb = {worst_dnl:.4f}")
     print(f"missing_codes = {worst_missing}")
+
+    # The lowest alpha that the noiseless calibration finds at any of the three offsets.
+    if calibrate:
+        print(f"alpha_quiet = {min(quiet_alphas):.4f}")
 
     # UNCALIBRATED
     result = run(folder, corner_values(side_p, side_n, found, noise=False, alpha=1.0), ramp(), "ramp_uncalibrated")

@@ -6,7 +6,7 @@ import re
 import sys
 from pathlib import Path
 
-from mbascal import codes, netlist, ngspice, supply, waves
+from mbascal import codes, linearity, netlist, ngspice, supply, waves
 
 ROOT = Path(__file__).resolve().parents[1]
 CYCLE = 31.25e-9
@@ -20,7 +20,13 @@ CAL_FRAMES = 8                # four pairs when none is repeated
 DOUT_BITS = [f"dout{k}" for k in range(9, -1, -1)]
 ALPHA_BITS = [f"alpha{k}" for k in range(10, -1, -1)]
 OFFSET_BITS = [f"offset{k}" for k in range(5, -1, -1)]
-SIGNALS = ["inp", "inn", "valid"] + DOUT_BITS + ["toprst", "sample", "idd", "cal_done"] + ALPHA_BITS + OFFSET_BITS
+SIGNALS = (["inp", "inn", "valid"] + DOUT_BITS + ["toprst", "sample", "idd", "cal_done"] + ALPHA_BITS + OFFSET_BITS
+           + ["topp", "topn"])
+
+# A calibration frame reads TOP before its step at 6.0, after it, after each
+# LSB-array move by s5 to s9 and after the termination's move by s10.
+CAL_STROBES = range(5, 13)
+STROBE_LEAD = 0.1e-9          # TOP is read this long before CLK falls, ahead of the latch's kickback
 VIEWS = {
     "cosim": "benches/sar_sequencer_cosim.sp",
     "cells": "build/rtl/sar_sequencer.spice",
@@ -123,7 +129,56 @@ def calibration(times, columns, threshold):
         return word
 
     return {"frames": len(frames), "done_s": done, "alpha_word": held(ALPHA_BITS),
-            "preset": codes.preset_value(held(OFFSET_BITS))}
+            "preset": codes.preset_value(held(OFFSET_BITS)), "starts": [frame_start(t) for t in frames]}
+
+
+def frame_start(toprst_fall):
+    """Cycle 0 of the frame whose TOPRST opened at this time, on the clock's own grid."""
+    index = round((toprst_fall - 4.5 * CYCLE - FIRST_FRAME) / FRAME)
+    if index < 0:
+        raise ValueError(f"TOPRST opened at {toprst_fall} before the first frame")
+    return FIRST_FRAME + index * FRAME
+
+
+def frame_residues(times, columns, start):
+    """V(TOPN) - V(TOPP), the comparator's input, just before each strobe of one calibration frame."""
+    residues = []
+    for cycle in CAL_STROBES:
+        when = start + (cycle + 0.5) * CYCLE - STROBE_LEAD
+        residues.append(waves.at(times, columns["topn"], when) - waves.at(times, columns["topp"], when))
+    return residues
+
+
+def residue_step(residues):
+    """The LSB array's weights and w from one calibration frame's residues.
+
+    The difference across the step is MSB1 less LSB16, and each later
+    difference is one LSB-array capacitor's move, so w = 16 + |step| / code
+    with the code read from the same frame."""
+    if len(residues) != len(CAL_STROBES):
+        raise ValueError(f"{len(residues)} residues for {len(CAL_STROBES)} strobes")
+    moves = [abs(b - a) for a, b in zip(residues[1:], residues[2:])]
+    weights, termination = moves[:5], moves[5]
+    code = linearity.lsb_code(weights)
+    if not code > 0:
+        raise ValueError("the LSB array did not move TOP")
+    step = abs(residues[1] - residues[0]) / code
+    return {"w": 16 + step, "weights": [weight / code for weight in weights], "termination": termination / code}
+
+
+def circuit_step(times, columns, starts):
+    """The circuit's own step, the mean over every calibration frame."""
+    if not starts:
+        raise ValueError("no calibration frame to read")
+    frames = [residue_step(frame_residues(times, columns, start)) for start in starts]
+
+    def mean(values):
+        return sum(values) / len(values)
+
+    return {"w": mean([frame["w"] for frame in frames]),
+            "spread": max(frame["w"] for frame in frames) - min(frame["w"] for frame in frames),
+            "weights": [mean(column) for column in zip(*(frame["weights"] for frame in frames))],
+            "termination": mean([frame["termination"] for frame in frames])}
 
 
 def measure(path, count, threshold, current, settle=0):
@@ -171,6 +226,18 @@ def model_pass(work, loaded, result):
     print(f"model_alpha = {run['alpha']:.4f}")
     print(f"model_offset = {run['preset']}")
     print(f"agree_lsb = {max(abs(a - b) for a, b in zip(result['codes'], run['codes'].tolist()))}")
+
+
+def circuit_ramp(work, loaded, held):
+    """The model's noiseless ramp with CAL_EN low at the ALPHA_OUT and OFFSET_OUT that the transistors found."""
+    from mbascal import model
+
+    side_p, side_n, found = loaded
+    values = model.corner_values(side_p, side_n, found, noise=False, alpha=held["alpha_word"] / 1024,
+                                 offset_in=held["preset"])
+    dnl, missing = model.dnl_of(model.run(work, values, model.ramp(), "circuit_ramp"))
+    print(f"circuit_dnl_lsb = {dnl:.4f}")
+    print(f"circuit_missing_codes = {missing}")
 
 
 def main(argv=None):
@@ -230,7 +297,14 @@ def main(argv=None):
         print(f"measured_w = {measured_w:.4f}")
         print(f"cal_conversions = {held['frames']}")
         print(f"step_error_codes = {abs(measured_w - loaded[0]['w']):.4f}")
+        own = circuit_step(*result["data"], held["starts"])
+        print("# circuit LSB-array weights " + " ".join(f"{weight:.4f}" for weight in own["weights"])
+              + f", termination {own['termination']:.4f} codes, w spread {own['spread']:.4f} over the frames")
+        print(f"circuit_w = {own['w']:.4f}")
+        print(f"calibration_error_codes = {abs(measured_w - own['w']):.4f}")
+        print(f"model_step_codes = {abs(loaded[0]['w'] - own['w']):.4f}")
         model_pass(work, loaded, result)
+        circuit_ramp(work, loaded, held)
     return 0
 
 

@@ -33,6 +33,7 @@ def record(tmp_path, kinds, words, inputs, idd, done_frame=None, alpha=1229, off
         values += [level(toprst), level(sample), -idd, level(done)]
         values += [level(done and (alpha >> k) & 1) for k in range(10, -1, -1)]
         values += [level(done and ((offset % 64) >> k) & 1) for k in range(5, -1, -1)]
+        values += [0.4, 0.4]
         rows.append(" ".join(f"{t:.9e} {v:.6f}" for v in values))
     path = tmp_path / "whole.txt"
     path.write_text("\n".join(rows) + "\n")
@@ -82,7 +83,8 @@ def test_calibration_frames_and_dropped_word(tmp_path):
     assert result["inputs"] == [pytest.approx(-0.6), pytest.approx(0.6)]
     held = whole.calibration(*result["data"], VDD / 2)
     assert held == {"frames": 4, "done_s": pytest.approx(whole.FIRST_FRAME + 6 * whole.FRAME + 12 * whole.CYCLE, abs=0.1e-9),
-                    "alpha_word": 1227, "preset": -5}
+                    "alpha_word": 1227, "preset": -5,
+                    "starts": [pytest.approx(whole.FIRST_FRAME + k * whole.FRAME) for k in range(2, 6)]}
 
 
 def test_calibration_without_cal_done_fails(tmp_path):
@@ -91,3 +93,62 @@ def test_calibration_without_cal_done_fails(tmp_path):
     result = whole.measure(path, 0, VDD / 2, current=False)
     with pytest.raises(ValueError):
         whole.calibration(*result["data"], VDD / 2)
+
+
+def calibration_residues(w, code, offset=0.2e-3, up=True, termination=0.5):
+    """Residues at the strobes 5.5 to 12.5 of an ideal calibration frame."""
+    sign = 1 if up else -1
+    residues = [offset, offset + sign * (w - 16) * code]
+    for size in (16, 8, 4, 2, 1):
+        residues.append(residues[-1] - (size * code if residues[-1] > 0 else -size * code))
+    residues.append(residues[-1] - (termination * code if residues[-1] > 0 else -termination * code))
+    return residues
+
+
+def test_residue_step_reads_w_and_weights():
+    for w in (26.853, 31.2):
+        for up in (True, False):
+            found = whole.residue_step(calibration_residues(w, 1.4e-3, up=up))
+            assert found["w"] == pytest.approx(w, abs=1e-9)
+            assert found["weights"] == pytest.approx([16, 8, 4, 2, 1])
+            assert found["termination"] == pytest.approx(0.5)
+
+
+def test_residue_step_uses_the_frame_code():
+    # A step read against twice the code would give 16 + 5.4 instead of 26.8.
+    residues = calibration_residues(26.8, 1.4e-3)
+    doubled = residues[:2] + [residues[1] + 2 * (r - residues[1]) for r in residues[2:]]
+    assert whole.residue_step(doubled)["w"] == pytest.approx(16 + 10.8 / 2, abs=1e-9)
+
+
+def test_residue_step_needs_every_strobe():
+    with pytest.raises(ValueError):
+        whole.residue_step(calibration_residues(26.8, 1.4e-3)[:-1])
+    with pytest.raises(ValueError):
+        whole.residue_step([0.0] * len(whole.CAL_STROBES))
+
+
+def test_circuit_step_reads_each_frame_on_the_clock_grid():
+    cycle, frame = whole.CYCLE, whole.FRAME
+    starts = [whole.FIRST_FRAME + k * frame for k in (4, 5)]
+    shapes = [calibration_residues(26.9, 1.3e-3, up=True), calibration_residues(26.7, 1.3e-3, up=False)]
+    times, topn = [0.0], [0.0]
+    for start, residues in zip(starts, shapes):
+        for cycle_index, residue in zip(whole.CAL_STROBES, residues):
+            times += [start + cycle_index * cycle + 1e-9, start + (cycle_index + 1) * cycle - 1e-9]
+            topn += [residue, residue]
+    times.append(starts[-1] + frame)
+    topn.append(0.0)
+    columns = {"topn": [0.4 + value / 2 for value in topn], "topp": [0.4 - value / 2 for value in topn]}
+    found = whole.circuit_step(times, columns, starts)
+    assert found["w"] == pytest.approx(26.8, abs=1e-9)
+    assert found["spread"] == pytest.approx(0.2, abs=1e-9)
+    with pytest.raises(ValueError):
+        whole.circuit_step(times, columns, [])
+
+
+def test_frame_start_rounds_to_the_grid():
+    start = whole.FIRST_FRAME + 7 * whole.FRAME
+    assert whole.frame_start(start + 4.5 * whole.CYCLE + 0.3e-9) == pytest.approx(start)
+    with pytest.raises(ValueError):
+        whole.frame_start(whole.FIRST_FRAME - whole.FRAME)
