@@ -134,17 +134,29 @@ offset_crossing: build
 	  --output doc/records/offset_crossing.rst
 
 # MODEL RECORDS
-# Outside CI, at tt. Each writes its record in doc/records/ whether its cases
-# pass or fail; a run that stops writes none.
-RECORD_RUNS = build/records
+# Outside CI. model_cal runs at every corner, model_cp and model_mc at
+# RECORD_CORNER. Each writes its record in doc/records/ whether its rows are
+# met or missed, and then ends with the status of signoff sim, so `make -k
+# records` is needed to run all three past a missed row. A run that stops
+# writes none.
+RECORD_RUNS   = build/records
+RECORD_CORNER = tt
 
-.PHONY: model_cp model_mc
+.PHONY: model_cal model_cp model_mc records
+
+records: model_cal model_cp model_mc
+
+model_cal: layout
+	status=0; signoff sim model/records.toml $@ -j 1 --out $(RECORD_RUNS)/$@ || status=$$?; \
+	  mkdir -p doc/records && \
+	  $(PYTHON) -m mbascal.records write --run $(RECORD_RUNS)/$@ --bench $@ --output doc/records/$@.rst \
+	    --command "make $@" && exit $$status
 
 model_cp model_mc: layout
-	signoff sim model/records.toml $@ --corner tt --out $(RECORD_RUNS)/$@
-	mkdir -p doc/records
-	$(PYTHON) -m mbascal.records write --run $(RECORD_RUNS)/$@/spec/$@/tt --output doc/records/$@.rst \
-	  --command "make $@"
+	status=0; signoff sim model/records.toml $@ --corner $(RECORD_CORNER) --out $(RECORD_RUNS)/$@ || status=$$?; \
+	  mkdir -p doc/records && \
+	  $(PYTHON) -m mbascal.records write --run $(RECORD_RUNS)/$@ --bench $@ --output doc/records/$@.rst \
+	    --command "make $@" && exit $$status
 
 # DATASHEET PLOTS
 # Outside CI: the model bench at tt, then its spectrum and its DNL and INL.

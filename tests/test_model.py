@@ -7,8 +7,9 @@ import pytest
 from mbascal import codes, model, netlist
 
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 ARRAY = (CASES / "cdac_ideal.sp").read_text()
-HEADER = f"* corner\n.lib {CASES / 'cornerCAP.lib'} cap_typ\n.temp 27\n"
+HEADER = f"* corner\n.lib {FIXTURES / 'cornerCAP.lib'} cap_typ\n.temp 27\n"
 QUIET = {"trip_point": 0.0, "noise_rms": 0.0}
 
 

@@ -5,13 +5,14 @@ import pytest
 from mbascal import netlist
 
 CASES = Path(__file__).parent / "cases"
+FIXTURES = Path(__file__).parent / "fixtures"
 ARRAY = (CASES / "cdac_ideal.sp").read_text()
 CU = 1.5e-15 * 16 + 40e-18 * 16
 CA = 1.5e-15 * 4.46 ** 2 + 40e-18 * 4 * 4.46
 
 
 def header(section="cap_typ"):
-    return f"* corner\n.lib {CASES / 'cornerCAP.lib'} {section}\n.temp 27\n"
+    return f"* corner\n.lib {FIXTURES / 'cornerCAP.lib'} {section}\n.temp 27\n"
 
 
 def test_numbers():
