@@ -248,9 +248,9 @@ passives).
      - extracted array, ``whole_tt``
    * - Comparator noise, input-referred, at the corner's temperature
      - at most 400 uV rms (250 stretch)
-     - 170.5 uV
+     - 170.4 uV
      - 140.8 uV
-     - 205.6 uV
+     - 205.5 uV
      - schematic, ``comparator_noise`` (estimate from .noise)
    * - Comparator offset, mean ± 3 sigma of 30 samples
      - within ±8 mV
@@ -267,8 +267,7 @@ passives).
 
 The noise figures are those that the model bench read from
 ``comparator_noise`` at each corner. The offset and start-up figures are
-from ``signoff run signoff/mbascal.toml`` on 2026-12-24 before the
-calibration engine was added, which changed neither block. On transistors
+from ``signoff run signoff/mbascal.toml`` on 2026-12-24. On transistors
 the calibration found w = 26.49 at tt and slow_cold and 27.49 at fast_hot,
 so alpha = 1.2080 and 1.1641, and P = 0. Without noise every calibration
 code repeats, so w is found on a half-code grid; the model with noise found
