@@ -445,11 +445,15 @@ def _span(values):
     return f"{low}" if low == high else f"{low} to {high}"
 
 
-def tree_state():
-    """The commit checked out, and whether tracked files differ from it."""
-    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True, check=True)
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"],
-                           capture_output=True, text=True, check=True)
+def tree_state(root="."):
+    """The commit checked out, and whether tracked files differ from it.
+
+    The records' own files in doc/records/ do not count, so a record written
+    by the first of several runs does not mark the later ones."""
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True,
+                          check=True)
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--", ".",
+                            ":(exclude)doc/records"], cwd=root, capture_output=True, text=True, check=True)
     return head.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 

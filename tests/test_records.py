@@ -1,4 +1,5 @@
 import json
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -244,3 +245,22 @@ def test_record_without_a_tree_fails(tmp_path):
         records.write(run, "model_cp", tmp_path / "out.rst", "make model_cp")
     records.write(run, "model_cp", tmp_path / "out.rst", "make model_cp", "abc1234")
     assert "abc1234" in (tmp_path / "out.rst").read_text()
+
+
+def test_tree_state_leaves_out_the_records(tmp_path, tmp_path_factory):
+    def git(*words):
+        subprocess.run(["git", "-c", "user.name=test", "-c", "user.email=test@example.invalid", *words],
+                       cwd=tmp_path, check=True, capture_output=True)
+    git("init", "-q")
+    (tmp_path / "doc/records").mkdir(parents=True)
+    (tmp_path / "doc/records/model_cal.rst").write_text("old\n")
+    (tmp_path / "Makefile").write_text("all:\n")
+    git("add", ".")
+    git("commit", "-q", "-m", "start")
+    assert not records.tree_state(tmp_path).endswith("changes")
+    (tmp_path / "doc/records/model_cal.rst").write_text("new\n")
+    assert not records.tree_state(tmp_path).endswith("changes")
+    (tmp_path / "Makefile").write_text("all: build\n")
+    assert records.tree_state(tmp_path).endswith("with uncommitted changes")
+    with pytest.raises(subprocess.CalledProcessError):
+        records.tree_state(tmp_path_factory.mktemp("outside"))
