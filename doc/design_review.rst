@@ -1,14 +1,15 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who had only the
-specification and the plan, and a second reading of both later added
-cases S1 to S3. After the first circuit, the offset preset, the drawn
-array and the run-time budget were reviewed the same way, which added
-R11 to R15. Each case below was worked through the plan's own
-equations. The table keeps the failing case, its severity, the fix taken
-into the design and the test or run that covers it. A test that is not
-not built, or a case that misses, is said so.
+The cases below were worked through the plan's own equations in three
+rounds. The first, before design work, gave R1 to R10 and S1 to S3. The
+second, after the first circuit, took the offset preset, the drawn array
+and the run-time budget and gave R11 to R15. The third took the work after
+the specification (the calibration's accuracy, the comparator's memory,
+the drawn blocks and the new modes) and gave R16 to R23. Each row keeps the
+failing case, its severity, the fix taken into the design and the test or
+run that covers it. A test that is not built, or a case that misses, is
+said so.
 
 .. list-table::
    :header-rows: 1
@@ -50,9 +51,11 @@ not built, or a case that misses, is said so.
        transition code. Bench ``weights`` places w on the extracted
        array (rows w_fraction and dnl). The record of ``make model_cp``
        (doc/records/model_cp.rst): the model's DNL over Cp from 0 to
-       2 Cu with a forced calibration error of ±0.3 code. It fails in 4
-       of 15 cases, every one with Cp of 0.5 Cu or more, where the
-       fraction of w leaves 0.7 to 0.95.
+       2 Cu at the lowest and highest error of the model's own
+       calibration over 200 noise seeds (-0.331 and +0.440 code at tt
+       with the half-code read) and at zero. Five of 15 cases miss rows
+       cp_dnl or cp_missing_codes, every one with Cp of 0.5 Cu or more,
+       where the fraction of w leaves 0.7 to 0.95.
    * - R4
      - An offset left in every word: 8 mV is 5 LSB at every input.
      - serious
@@ -97,7 +100,9 @@ not built, or a case that misses, is said so.
        unit with fixed seeds.
      - The record of ``make model_mc`` (doc/records/model_mc.rst):
        the model's Monte Carlo over 200 seeds with its DNL and SNDR
-       yield.
+       yield, each die's worst code, and the DNL yield of an exact
+       calibration of each die and of an ideal bridge with the same
+       mismatch.
    * - R8
      - ``whole_tt`` with the sequencer as kit cells on transistors costs
        several CPU minutes a frame, so three frames exceed 15 minutes.
@@ -225,3 +230,104 @@ not built, or a case that misses, is said so.
        0.5 LSB, midscale within one code, both end codes reached. The
        planted fault preset_sign (the preset's sign flipped) fails
        logic_bench.
+   * - R16
+     - A quarter-code read needs exactly one half-code move against s10.
+       Returning one side's LSB1 to VCM always moves with s9, so it adds
+       nothing when s10 equals s9: at w = 27.05 and no offset it reads
+       27.75, and over w from 24 to 32 its worst error is 0.75 code. A
+       termination moved with s10 instead of against it is as bad.
+     - serious
+     - The P side's termination gets its own size-1 ``lsb_driver`` and
+       moves half a code against s10 at cycle 12.0, and s11 is read at
+       12.5. The calibration frame's step comes at 6.0 and s5 to s10 at
+       6.5 to 11.5. Input frames keep their timing.
+     - Planned with the quarter read, not in this tree: bench ``logic`` on
+       the noiseless model over w from 24 to 32 in 1/16 code at offsets
+       of 0 and ±8 mV, error at most 1/4 code, and a planted fault that
+       flips the termination's sign and must fail it.
+   * - R17
+     - MSB16 moves TOP by about 429 codes against a ±31.5 window, so a pair
+       of the alpha kind saturates and repeats without end. A fractional
+       MSB16 correction in D breaks the DNL: MSB16 light by 0.25 code with
+       w 0.25 code low gives 0.88 LSB at code 512, against 0.41 without
+       the correction.
+     - serious
+     - MSB16 up against MSB8 to MSB1 down, with LSB16 preset as for MSB1,
+       so the residue is w - 16 plus the error. MSB8 against MSB4 to MSB1
+       the same way, after alpha's frames. The correction is applied in
+       whole LSB-array codes, and repeats are capped before a restart.
+     - Not built yet. Planned: a DNL unit test of the 0.88 LSB case, the
+       model's Monte Carlo with the correction over calibrated w within
+       ±0.3 code, and bench ``logic`` with MSB16 off by ±1.5 codes.
+   * - R18
+     - Background recalibration on the start-up engine's storage corrupts
+       alpha. One idle up-frame shifts six decisions into the alpha
+       register, which turns 1.194 into about 0.45, and the words after it
+       are off by up to 11 LSB.
+     - serious
+     - The background has its own working registers and a shadow alpha and
+       P that load only at a frame end. It divides only in an idle frame
+       (three idle frames an update), and a pair counts only when its
+       frames follow each other.
+     - Not built yet. Planned: bench ``logic`` with random idle frames at
+       ±8 mV and a step in w, every DOUT equal to the model's word for the
+       alpha and P in force at its cycle 0, and ALPHA_OUT changing only at
+       frame ends.
+   * - R19
+     - The transistor and CPU budgets are nearly used. The engine holds 1468
+       of its 1500 transistors, ``whole_tt`` ran 1378 s at about 5900
+       devices, the background's registers add 1300 to 1800 transistors,
+       and four pairs for each of MSB16 and MSB8 would take ``whole`` to
+       about 1230 s a corner.
+     - serious
+     - The modes' cells and frames are budgeted so that ``whole_tt`` stays
+       within 20 CPU minutes here and ``whole`` within 20 minutes a corner.
+       ``whole`` runs one pair of each MSB, and the model judges the
+       averaging.
+     - The run-time records: the transistor count of ``make rtl`` and the
+       CPU time, timepoints and iterations of ``whole`` and ``whole_tt`` at
+       each change, in the design notes "Run time with the calibration
+       engine" and "Calibration engine over its transistor budget". The
+       engine is 50 transistors over its budget today (pending
+       engine_budget).
+   * - R20
+     - Power-down fights the bias start-up, and wake-up has no hold-off.
+       With the core held off, the start-up device conducts tens of uA, and
+       the first frame after wake-up is decided with the tail below 5% for
+       up to 65 ns.
+     - serious
+     - PD also disables the start-up and is taken at a frame end. Wake-up
+       reruns the 64-cycle hold-off with DOUT_VALID low, and a pair split
+       by PD is discarded.
+     - Not built yet. Planned: the bias bench in power-down at every
+       corner (current at leakage) and waking from it, and bench
+       ``logic`` with PD at each cycle of an input frame and of a pair.
+   * - R21
+     - Comparator noise of 141 to 206 uV is 0.16 to 0.23 code, so an error
+       within 1/8 code is met in only 81 to 90% of noise seeds, and a
+       single fixed seed passes by luck.
+     - minor
+     - The target is a 3 sigma error of at most 0.3 code over 200 model
+       seeds, which the DNL window holds with the whole-code MSB
+       correction.
+     - The record of ``make model_cal`` (doc/records/model_cal.rst): the
+       model's own calibration over 200 fixed noise seeds at every corner,
+       row cal_error on the 99.7th percentile of the error's magnitude.
+       With the half-code read it misses at every corner.
+   * - R22
+     - In background mode the preset can toggle. With o near k + 0.5, P
+       flips between k and k + 1 from update to update, and a DC reading
+       flickers by 0.6 LSB.
+     - minor
+     - P changes only when the averaged o is more than 0.75 code from it.
+     - Not built yet. Planned: bench ``logic`` with o held at k + 0.5 plus
+       noise, P changing at most once.
+   * - R23
+     - Switching the preamp off outside its decisions saves at most about
+       12 uA of 120, because it must be settled before TOPRST opens at 4.5
+       and stay on to 15.5, and gating its tail kicks VBIAS.
+     - minor
+     - The supply current is broken down by block first, and the preamp's
+       current is set against its noise margin.
+     - Not built yet. Planned: the current of each block from
+       ``whole_tt`` in the datasheet.

@@ -23,7 +23,8 @@ before the word is rounded to 10 bits.
 ## Results
 
 The figures below come from `signoff sim signoff/mbascal.toml BENCH
---corner C` runs of this tree on 2026-12-24, one run a bench and corner.
+--corner C` runs on 2026-12-24, one run a bench and corner, and were
+recorded at tree be8fbfb (the lsb_weight figures at tree b119445).
 Both sides' bridge arrays are the drawn `cdac` cell, extracted (capacitance
 only), and every other block is schematic with estimated wire loads. The
 model rows come from the real-number model with the extracted array's
@@ -71,7 +72,7 @@ the SG13G2 Process Specification (sections 2.1 to 2.3) allows the
 thin-oxide devices (schematic).
 
 The drawn array's figures are from `signoff run signoff/cdac.toml` on
-2026-12-24, extracted layout, with the array loaded as in the core (the
+2026-12-24, recorded at tree 64894e8, extracted layout, with the array loaded as in the core (the
 comparator's input, both top resets and 5 fF of wire on TOP):
 
 | Row | Limit | tt | slow_cold | fast_hot |
@@ -84,10 +85,17 @@ comparator's input, both top resets and 5 fF of wire on TOP):
 The cell is 69.25 x 65.45 um (4532 um2), with zero DRC errors in the kit's
 deck and an LVS match. `make crossings`, outside CI, runs each block's
 shortest bench at four crossings of process, supply, temperature and
-passives and writes `doc/crossings.rst`, which names its run. The records
-`make model_cp` and `make model_mc` write `doc/records/`: the model's DNL
-over the TOPL parasitic with a forced calibration error of ±0.3 code, and
-its Monte Carlo of the kit's MIM mismatch over 200 seeds.
+passives and writes `doc/crossings.rst`, which names its run. The model's
+records write `doc/records/`, and each names its command, date and tree:
+
+| Target | Record | Rows (model/records.toml) |
+|---|---|---|
+| `make model_cal` | the error of the calibrated w against the loaded array's w over 200 noise seeds, at every corner | cal_error: 99.7th percentile of the magnitude at most 0.3 code |
+| `make model_cp` | DNL over 0 to 2 Cu on TOPL, at the lowest and highest calibration error of those 200 seeds and at zero | cp_dnl at most 0.7 LSB, cp_missing_codes 0, every case |
+| `make model_mc` | the Monte Carlo of the kit's MIM mismatch over 200 dice, with an exact calibration of each die and an ideal bridge for comparison | mc_dnl at most 0.7 LSB, mc_missing_codes 0, mc_sndr at least 56 dB, every die |
+
+`make -k records` runs all three. The Monte Carlo runs six processes for
+about 40 minutes, and the other two take a few minutes on two.
 
 ## Blocks
 
@@ -145,6 +153,14 @@ make          # synthesise the sequencer, draw the array, convert eight DC input
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
+In a fresh worktree `make` takes about nine minutes on one core (9 min 17 s
+and 557 CPU seconds, measured on 2026-12-24 at tree f37ff95), nearly all of
+it in `whole`. It prints the sequencer's cell and transistor counts from
+synthesis, then the figures of `whole` at tt (the calibration's alpha,
+measured w and conversions, the code error and the model's agreement) and
+the rows alpha_conversions, alpha_step, function and agreement, each met or
+missed. It is a simulation of one corner, not a sign-off.
+
 `make layout_picture` redraws `doc/cdac_layout.png`, `make plots` the
 model's plots in the datasheet, `make flow` runs the sequencer through the
 stock OpenROAD flow into `build/flow`, and `make crossings`, `make
@@ -156,8 +172,10 @@ last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
 means that everything that failed is listed in `signoff/pending` with its
 reason. The other tools are ngspice 45 with its XSPICE d_cosim and Icarus
 Verilog 13, Yosys with its read_slang front end, Magic and Netgen (through
-`signoff`), Python 3 with pytest and numpy, the klayout Python module (under
-`$PYTHON_EXE` if set), and the IHP SG13G2 kit under `$PDK_ROOT`.
+`signoff`), OpenROAD with the stock flow and its IHP SG13G2 platform under
+`$FLOW_HOME` (bench `flow` and `make flow`), Python 3 with pytest and numpy,
+matplotlib for `make plots`, the klayout Python module (under `$PYTHON_EXE`
+if set), and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## What is open
 
@@ -171,15 +189,16 @@ note "Calibration: w on a half-code grid without noise"), and the bootstrap's
 boost depends on the SAMPLE edge. The calibration of MSB16 and MSB8, which
 would raise the Monte Carlo's DNL yield under MIM mismatch, is not built.
 
-The specification asks for a script of our own that measures the kit's rules
-LU.b and the wide-line spacing. We have not written it, because both rules
-are part of the kit's DRC deck that `signoff` runs on every drawn cell (LU.b
-in its latch-up rules, M1.e, Mn.e and the TopMetal2 wide spacing in its
-metal rules), and the project writes no copy of a check that `signoff`
-makes. It stays in `signoff/pending` as not written.
+The records' own rows miss on today's engine (design note "Model records:
+calibration error, Cp cases and the Monte Carlo's cost"). The model's
+calibration error reaches 0.306 to 0.433 code at the 99.7th percentile
+against 0.3, and five of 15 Cp cases miss the DNL or missing-code row. A
+40-die trial of the Monte Carlo gave a DNL yield of 77.5%, against 97.5% for
+an ideal bridge with the same mismatch.
 
 The bootstrap's logic edges overshoot VDD by up to 60 mV for under 0.6 ns,
 which stays within the kit's rating (design note "Bootstrap overstress"),
 and its boost depends on how fast SAMPLE rises (design note "Bootstrap
 boost and the SAMPLE edge"). Design failures met so far and their fixes are
-in `doc/notes/`, and the review of the plan is in `doc/design_review.rst`.
+in `doc/notes/`, and the cases worked through the plan are in
+`doc/design_review.rst`.
