@@ -95,7 +95,7 @@ records write `doc/records/`, and each names its command, date and tree:
 | `make model_mc` | the Monte Carlo of the kit's MIM mismatch over 200 dice, with an exact calibration of each die and an ideal bridge for comparison | mc_dnl at most 0.7 LSB, mc_missing_codes 0, mc_sndr at least 56 dB, every die |
 
 `make -k records` runs all three. The Monte Carlo runs six processes for
-about 40 minutes, and the other two take a few minutes on two.
+about 32 minutes, and the other two take a few minutes on two.
 
 ## Blocks
 
