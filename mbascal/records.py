@@ -409,7 +409,7 @@ def mc_text(records, rows):
              "- ideal bridge: ideal 4 x 4 um units, Ca at 32/31 units, no parasitic, and the same sigma",
              "  drawn with the die's seed, calibrated exactly, which leaves the yield that mismatch alone allows.",
              "",
-             "w is the step of the mean of both sides' weights. A worst code is given with its signed DNL.",
+             "w is the step of the mean of both sides' weights.",
              "The yields count the dice within the limits that signoff printed for mc_dnl and",
              "mc_missing_codes (and mc_sndr).", ""]
     lines += table_rows(rows, ["mc_dnl", "mc_missing_codes", "mc_sndr"])
@@ -426,18 +426,22 @@ def mc_text(records, rows):
         summary("exact calibration", [die["exact"] for die in dice]),
         summary("ideal bridge, exact calibration", [die["ideal"] for die in dice])], gap=False)
 
+    def die_table(chosen):
+        return table(["Seed", "w", "measured w", "P", "worst code (DNL)", "missing", "SNDR (dB)",
+                      "exact", "ideal bridge"],
+                     [[die["seed"], f"{die['w']:.3f}", f"{die['measured_w']:.3f}", die["preset"],
+                       f"{die['code']} ({die['value']:+.3f})", die["missing"], f"{die['sndr']:.2f}",
+                       f"{die['exact']['code']} ({die['exact']['value']:+.3f})",
+                       f"{die['ideal']['code']} ({die['ideal']['value']:+.3f})"] for die in chosen], gap=False)
+
     failing = [die for die in dice if not passes(die) or not within(die["sndr"], sndr_row)]
     lines += ["", f"{len(failing)} of {len(dice)} dice lie outside a row's limit."]
     if failing:
-        lines += [""]
-        lines += table(["Seed", "w", "measured w", "P", "worst code (DNL)", "missing", "SNDR (dB)",
-                        "exact", "ideal bridge"],
-                       [[die["seed"], f"{die['w']:.3f}", f"{die['measured_w']:.3f}", die["preset"],
-                         f"{die['code']} ({die['value']:+.3f})", die["missing"], f"{die['sndr']:.2f}",
-                         f"{die['exact']['code']} ({die['exact']['value']:+.3f})",
-                         f"{die['ideal']['code']} ({die['ideal']['value']:+.3f})"]
-                        for die in failing], gap=False)
-    return lines
+        lines += [""] + die_table(failing)
+    lines += ["", "Every die", "---------", "",
+              "Each worst code is given with its signed DNL, for the die's own calibration, the exact",
+              "calibration and the ideal bridge.", ""]
+    return lines + die_table(dice)
 
 
 def _span(values):

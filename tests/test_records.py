@@ -213,6 +213,9 @@ def test_mc_yields():
     assert "ideal bridge, exact calibration  75.0%" in text     # seed 4
     assert "75.0% (worst 55.90 dB)" in text                     # seed 3
     assert "2 of 4 dice lie outside a row's limit." in text
+    every = text.split("Every die")[1]
+    assert all(f"\n{seed} " in every for seed in (1, 2, 3, 4))
+    assert "256 (-0.720)" in every
 
 
 def test_record_needs_signoffs_rows(tmp_path):
