@@ -29,17 +29,27 @@ XCLKP clkb CLKC VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 XCLKN clkb CLKC VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XCclkb clkb VSS cparasitic c=3f ; estimated wire load
 
-* LATCHES
+* STRONGARM
 XLATCH VDD VSS amp_p amp_n clkb clkb clkb lat_p lat_n comparator_latch
 
-XOUTP1 outp_stack lat_n VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; series pair of the NOR, drives a buffer and wire
-XOUTP2 OUTP OUTN outp_stack VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XOUTP3 OUTP lat_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XOUTP4 OUTP OUTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XOUTN1 outn_stack lat_p VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; as XOUTP1
-XOUTN2 OUTN OUTP outn_stack VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XOUTN3 OUTN lat_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XOUTN4 OUTN OUTP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* SR LATCH
+* The StrongARM outputs see only these inverters, whose outputs are both high through every reset.
+* A NOR latch on lat_p and lat_n loads them with gates whose drains hold the last decision, which favours the opposite decision by 30 uV at fast_hot.
+XSETP1 setb_p lat_p VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; strong pull-up keeps the threshold above the common-mode hump of lat_p and lat_n
+XSETP2 setb_p lat_p VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XSETN1 setb_n lat_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XSETP1
+XSETN2 setb_n lat_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCsetb_p setb_p VSS cparasitic c=1f ; estimated wire load
+XCsetb_n setb_n VSS cparasitic c=1f ; estimated wire load
+
+XOUTP1 OUTP setb_p VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NAND with active-low set, drives a buffer and wire
+XOUTP2 OUTP OUTN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOUTP3 OUTP setb_p outp_stack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; series pair at twice the single width
+XOUTP4 outp_stack OUTN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOUTN1 OUTN setb_n VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; as XOUTP1
+XOUTN2 OUTN OUTP VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOUTN3 OUTN setb_n outn_stack VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XOUTN4 outn_stack OUTP VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 .ends comparator
 
