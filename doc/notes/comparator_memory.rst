@@ -1,0 +1,79 @@
+Comparator memory
+=================
+
+What was seen
+-------------
+
+A run of the whole converter at fast_hot (schematic blocks, extracted array)
+decided the last residue of every calibration frame with the sign of the
+decision before it: +138 uV after -691 uV, and -138 uV after +692 uV, at the
+comparator input. The preamp outputs at those strobes were right (-1.617 mV
+for +138 uV, a gain of 11.7), so the preamp carried nothing over.
+
+Cause
+-----
+
+We found two effects, read with a scratch copy of the new bench
+`benches/comparator_memory.sp` at fast_hot, 105 C:
+
+- The NOR SR latch loaded lat_p and lat_n with gates whose drains held the
+  last decision. This is a real memory of about 30 uV, and it favours the
+  opposite decision. With the latch's cross-coupling cut (outputs no longer
+  holding state) the memory fell to 0.5 uV, the bisection's resolution.
+- The whole converter runs with the default tolerances (reltol 1e-3) and a
+  1 ns print step, and its steps around a strobe reach 190 to 230 ps, so the
+  regeneration is integrated in a few steps. In the comparator bench the trip
+  point after the previous decision moves by 33 to 700 uV under those
+  settings, and it converges (within 1 uV) with a 20 ps limit or reltol 1e-4.
+  The same whole-converter window (calibration only, 6.3 us) rerun with
+  reltol 1e-4 and the old comparator decided +137.8 uV after -691.7 uV
+  right in every frame, in 461 s against 308 s of CPU time.
+
+The 140 uV seen in the converter is therefore mostly the simulator's error,
+and the comparator's own memory is the SR latch's 30 uV of the opposite sign.
+
+Fix
+---
+
+The StrongARM outputs now drive two inverters (XSETP1/2, XSETN1/2), whose
+outputs are both high through every reset, and the SR latch is a NAND latch
+with active-low set (XOUTP1 to XOUTP4, XOUTN1 to XOUTN4). The ports are
+unchanged. The inverters' threshold is kept above the common-mode hump of
+lat_p and lat_n by a 1 um pull-up against a 0.3 um pull-down. The new nets
+setb_p and setb_n carry 1 fF of estimated wire each.
+
+Figures
+-------
+
+Memory from the comparator_memory deck run directly in ngspice at fast_hot,
+105 C, schematic, this tree (positive keeps the previous decision's sign):
+
+============================  ==========  =========
+Previous input                Before      After
+============================  ==========  =========
+one code (0.83 mV)            -30.8 uV    -0.5 uV
+full scale (0.4 V)            -29.8 uV    +1.5 uV
+============================  ==========  =========
+
+Before the fix the same bisection gave -21.0 uV at tt, 27 C and -12.2 uV at
+slow_cold, -40 C (one-code previous input, 0.5 ns input step, strobe 15.6 ns
+later). The bench was not yet run through signoff at every corner and
+temperature, and comparator_noise and comparator_offset were not rerun with
+the fix.
+
+`signoff sim signoff/mbascal.toml whole --corner fast_hot` with the fix gave
+alpha_out 1.1641, measured_w 27.49, step_error_codes 0.637, error_lsb 0 and
+agree_lsb 1 (376 s CPU, 30534 timepoints, 101110 iterations), the same as
+before the fix (562 s, 30629 timepoints, 99508 iterations). The whole
+converter's decisions near 140 uV are set by its tolerances, not by the
+comparator.
+
+What is left
+------------
+
+- The whole converter bench needs reltol 1e-4 (about 1.5 times the CPU time)
+  or a step limit around the strobes before its small decisions can be
+  trusted.
+- The memory bench at tt and slow_cold with the fix, and the noise, offset,
+  tail margin, preamp gain and decision time rows with the fix, are still to
+  be run.
