@@ -11,7 +11,7 @@ module logic_reset_tb;
   logic [10:0] ALPHA_IN = 11'd1229;
   logic [5:0]  OFFSET_IN = 6'd0;
   logic        DEC = 1'b0;
-  logic        SAMPLE, TOPRST, CLKC, DOUT_VALID, CAL_DONE;
+  logic        SAMPLE, TOPRST, CLKC, DOUT_VALID, CAL_DONE, UP_T, DN_T;
   logic [4:0]  UP_M, DN_M, UP_L, DN_L;
   logic [9:0]  DOUT;
   logic [10:0] ALPHA_OUT;
@@ -32,14 +32,15 @@ module logic_reset_tb;
   // SAMPLING
   // Every output bit is sampled 1 ns after every CLK edge once reset has
   // been asserted for two cycles, and a bit that is ever X or Z counts once.
-  localparam int OUTPUT_BITS = 3 + 20 + 10 + 2 + 11 + 6;
+  localparam int OUTPUT_BITS = 3 + 20 + 2 + 10 + 2 + 11 + 6;
 
   logic                   sampling = 1'b0;
   logic [OUTPUT_BITS-1:0] outputs;
   logic [OUTPUT_BITS-1:0] ever_unknown = '0;
   int                     samples = 0;
 
-  assign outputs = {SAMPLE, TOPRST, CLKC, UP_M, DN_M, UP_L, DN_L, DOUT, DOUT_VALID, CAL_DONE, ALPHA_OUT, OFFSET_OUT};
+  assign outputs = {SAMPLE, TOPRST, CLKC, UP_M, DN_M, UP_L, DN_L, UP_T, DN_T, DOUT, DOUT_VALID, CAL_DONE, ALPHA_OUT,
+                    OFFSET_OUT};
 
   always @(CLK) if (sampling) begin
     #1000;

@@ -55,6 +55,13 @@ module logic_tb;
          - model.weight_p[line] * (level_p[to_state + 1] - level_p[from_state + 1]);
   endfunction
 
+  // The P side's termination alone, the only one with a driver
+  function automatic real move_p(input int line, input int from_state, input int to_state);
+    real level_p [3];
+    level_p[0] = model.vrefn; level_p[1] = model.vcm; level_p[2] = model.vrefp;
+    return -model.weight_p[line] * (level_p[to_state + 1] - level_p[from_state + 1]);
+  endfunction
+
   function automatic real code_volts();
     real code = 0.0;
     for (int line = 6; line <= 10; line++) code += move(line, 0, -1);
@@ -92,14 +99,43 @@ module logic_tb;
     return code;
   endfunction
 
-  function automatic real calibration_code(input bit second, input real trip);
-    real start = move(6, second ? -1 : 1, 0) + move(4, 0, second ? -1 : 1);
-    return lsb_code_of(search(start, trip, 1'b1));
+  // A calibration frame's seven decisions s5 to s11, s5 in bit 0. The
+  // termination moves against s10 on the P side only.
+  function automatic logic [6:0] calibration_search(input real start, input real trip);
+    logic [6:0] decisions = '0;
+    real residue = start;
+    for (int k = 0; k < 7; k++) begin
+      bit decision;
+      decision = residue - trip > 0;
+      decisions[k] = decision;
+      if (k < 5) residue += move(6 + k, 0, decision ? 1 : -1);
+      else if (k == 5) residue += move_p(11, 0, decision ? 1 : -1);
+    end
+    return decisions;
   endfunction
 
+  function automatic real quarter_code_of(input logic [6:0] decisions);
+    real code = 0.0;
+    for (int k = 0; k < 5; k++) code += (decisions[k] ? 1.0 : -1.0) * (16 >> k);
+    code += decisions[5] ? 0.5 : -0.5;
+    code += decisions[6] ? 0.25 : -0.25;
+    return code;
+  endfunction
+
+  function automatic real calibration_code(input bit second, input real trip);
+    real start = move(6, second ? -1 : 1, 0) + move(4, 0, second ? -1 : 1);
+    return quarter_code_of(calibration_search(start, trip));
+  endfunction
+
+  // Four equal pairs give 16 w = 256 + 8 (c_B - c_A), and alpha is
+  // 2^19 / (16 w) rounded to the nearest code.
   function automatic int divided_alpha(input real code_a, input real code_b);
-    real divisor = 4.0 * (code_b - code_a) + 128.0;
-    return int'($floor(262144.0 / divisor + 0.5));
+    int divisor = int'(256.0 + 8.0 * (code_b - code_a));
+    return (524288 + divisor / 2) / divisor;
+  endfunction
+
+  function automatic real found_width(input real code_a, input real code_b);
+    return 16.0 + (code_b - code_a) / 2.0;
   endfunction
 
   function automatic int toward_zero(input real value);
@@ -134,7 +170,8 @@ module logic_tb;
   endfunction
 
   // MONITORS
-  // Decisions are read when CLKC falls, a half cycle after the latch.
+  // Decisions are read when CLKC falls, a half cycle after the latch. A
+  // calibration frame's s5 to s11 are its second to eighth decisions.
   logic [10:0] frame_decisions;
   int          decision_count = 0;
   bit          calibration_frame = 0;
@@ -158,7 +195,7 @@ module logic_tb;
 
   always @(posedge model.toprst) begin
     #1;
-    if (calibration_frame && decision_count == 11) calibration_codes.push_back(lsb_code_of(frame_decisions));
+    if (calibration_frame && decision_count == 11) calibration_codes.push_back(quarter_code_of(frame_decisions[7:1]));
     calibration_frame = 0;
   end
 
@@ -199,11 +236,38 @@ module logic_tb;
   int  expect_alpha, expect_preset;
   bit  stuck_level;
 
+  // A residue exactly on a threshold, as at no offset with w - 16 on the
+  // half-code grid, can be decided either way by the model's own sums, so
+  // the code found with the trip point moved by TIE_VOLTS either side is
+  // accepted as well.
+  localparam real TIE_VOLTS = 1e-9;
+  real tie_codes_a [2], tie_codes_b [2];
+
+  function automatic void expect_outputs();
+    expect_alpha = divided_alpha(expect_code_a, expect_code_b);
+    expect_preset = toward_zero((expect_code_a + expect_code_b) / 2.0);
+  endfunction
+
   task automatic expect_calibration(input real trip);
     expect_code_a = calibration_code(1'b0, trip);
     expect_code_b = calibration_code(1'b1, trip);
-    expect_alpha = divided_alpha(expect_code_a, expect_code_b);
-    expect_preset = toward_zero((expect_code_a + expect_code_b) / 2.0);
+    for (int side = 0; side < 2; side++) begin
+      tie_codes_a[side] = calibration_code(1'b0, trip + (side ? TIE_VOLTS : -TIE_VOLTS));
+      tie_codes_b[side] = calibration_code(1'b1, trip + (side ? TIE_VOLTS : -TIE_VOLTS));
+    end
+    expect_outputs();
+  endtask
+
+  // Takes the last pair's codes as expected where a tie allows them.
+  task automatic resolve_ties();
+    int last = calibration_codes.size() - 1;
+    if (last < 1) return;
+    if (calibration_codes[last - 1] == tie_codes_a[0] || calibration_codes[last - 1] == tie_codes_a[1])
+      expect_code_a = calibration_codes[last - 1];
+    if (calibration_codes[last] == tie_codes_b[0] || calibration_codes[last] == tie_codes_b[1])
+      expect_code_b = calibration_codes[last];
+    expect_outputs();
+    run_alpha = expect_alpha;
   endtask
 
   // Releases reset with CAL_EN high and waits for CAL_DONE; first_input is
@@ -230,6 +294,7 @@ module logic_tb;
     end
     check(model.cal_done === 1'b1, $sformatf("no CAL_DONE within %0d cycles", WAIT_LIMIT));
     if (model.cal_done !== 1'b1) return;
+    resolve_ties();
 
     // The divider frame ends with CAL_DONE, and its word must be dropped.
     @(negedge model.clk);
@@ -240,12 +305,21 @@ module logic_tb;
     expect_conversion(first_input, expect_alpha, expect_preset, trip, word);
   endtask
 
+  // A step on a decision threshold reads exactly a quarter code off, so the
+  // bound leaves room for the rounding of the weights' arithmetic.
+  localparam real WIDTH_BOUND = 0.25 + 1e-9;
+
+  task automatic check_width(input real width);
+    real found = found_width(expect_code_a, expect_code_b);
+    check($abs(found - width) <= WIDTH_BOUND, $sformatf("w found %0.4f, true %0.4f", found, width));
+  endtask
+
   // Calibration codes of a run without a repeated pair: A, B, A, B...
   task automatic check_codes(input string what);
     check(calibration_codes.size() == 8, $sformatf("%s: %0d calibration frames, expected 8", what, calibration_codes.size()));
     foreach (calibration_codes[k]) begin
       real expected = k % 2 ? expect_code_b : expect_code_a;
-      check(calibration_codes[k] > -31.5 && calibration_codes[k] < 31.5,
+      check(calibration_codes[k] > -31.0 && calibration_codes[k] < 31.0,
             $sformatf("%s: calibration code %0.1f at the window", what, calibration_codes[k]));
       check(calibration_codes[k] == expected,
             $sformatf("%s: calibration code %0.1f, expected %0.1f", what, calibration_codes[k], expected));
@@ -259,29 +333,40 @@ module logic_tb;
 
   initial begin
     int edges, word;
-    real width, bound, remainder;
+    real width, remainder;
     int calibrated_words [8];
+    bit sweep;
 
     if (!$value$plusargs("cp=%f", cp_cu)) $fatal(1, "no +cp=");
+    sweep = $test$plusargs("sweep");
     #60 model.rst_n = 1'b0;
     model.dec = 1'b0;
     width = true_width();
-    $display("case cp %0.2f: w %0.4f, code %0.4f mV, o(+8 mV) %0.3f", cp_cu, width, code_volts() * 1e3,
-             offset_codes(8e-3));
+    if (!sweep)
+      $display("case cp %0.2f: w %0.4f, code %0.4f mV, o(+8 mV) %0.3f", cp_cu, width, code_volts() * 1e3,
+               offset_codes(8e-3));
 
-    // R1, R9: CALIBRATION AT 0 AND +-8 MV, FIRST WORD AFTER CAL_DONE
-    // Noiseless pairs repeat the same two codes, so w is read on a half-code
-    // grid. ALPHA_OUT's rounding adds up to w^2 / 65536 codes.
+    // R1, R9, R16: CALIBRATION AT 0 AND +-8 MV, FIRST WORD AFTER CAL_DONE
+    // Noiseless pairs repeat the same two codes, each read to a quarter
+    // code. ALPHA_OUT must be the rounded quotient of the w they give.
     foreach (offsets[k]) begin
       label = $sformatf("R1 cp %0.1f offset %0.1f mV", cp_cu, offsets[k] * 1e3);
       calibrate(offsets[k], -1, -1, 0.3217, edges);
       check_codes("calibration");
       check(edges == CALIBRATION_EDGES, $sformatf("CAL_DONE after %0d edges, expected %0d", edges, CALIBRATION_EDGES));
-      bound = 0.5 + width * width / 65536.0;
-      check($abs(32768.0 / model.alpha_out - width) <= bound,
-            $sformatf("w from ALPHA_OUT %0.4f, true %0.4f, bound %0.4f", 32768.0 / model.alpha_out, width, bound));
-      $display("case %s: ALPHA_OUT %0d, OFFSET_OUT %0d, codes %0.1f %0.1f, o %0.3f", label, model.alpha_out,
-               $signed(model.offset_out), expect_code_a, expect_code_b, offset_codes(offsets[k]));
+      check_width(width);
+      if (sweep)
+        $display("sweep w %0.6f offset %0.1f mV: found %0.6f, from ALPHA_OUT %0.6f", width, offsets[k] * 1e3,
+                 found_width(expect_code_a, expect_code_b), 32768.0 / model.alpha_out);
+      else
+        $display("case %s: ALPHA_OUT %0d, OFFSET_OUT %0d, codes %0.2f %0.2f, o %0.3f", label, model.alpha_out,
+                 $signed(model.offset_out), expect_code_a, expect_code_b, offset_codes(offsets[k]));
+    end
+
+    // The sweep of w stops here.
+    if (sweep) begin
+      $display("logic bench finished: cp %0.2f checks %0d failures %0d", cp_cu, checks, failures);
+      $finish;
     end
 
     // R4, R15: MIDSCALE AND BOTH END CODES AFTER CALIBRATION
@@ -379,7 +464,7 @@ module logic_tb;
       check(edges == CALIBRATION_EDGES + 2 * FRAME && calibration_codes.size() == 10,
             $sformatf("CAL_DONE after %0d edges and %0d calibration frames, expected one pair repeated",
                       edges, calibration_codes.size()));
-      check(calibration_codes.size() > 0 && (calibration_codes[0] == 31.5 || calibration_codes[0] == -31.5),
+      check(calibration_codes.size() > 0 && (calibration_codes[0] == 31.75 || calibration_codes[0] == -31.75),
             "the stuck frame's code is not at the window");
     end
 

@@ -2,7 +2,7 @@
 
 module sar_sequencer_cosim (
     input  wire [20:0] inputs,     // CLK RST_N CAL_EN ALPHA_IN OFFSET_IN DEC
-    output wire [22:0] control,    // SAMPLE TOPRST CLKC UP_M DN_M UP_L DN_L
+    output wire [24:0] control,    // SAMPLE TOPRST CLKC UP_M DN_M UP_L DN_L UP_T DN_T
     output wire [28:0] result      // DOUT DOUT_VALID CAL_DONE ALPHA_OUT OFFSET_OUT
 );
 
@@ -21,13 +21,15 @@ module sar_sequencer_cosim (
       .ALPHA_IN  (inputs[17:7]),
       .OFFSET_IN (inputs[6:1]),
       .DEC       (DEC),
-      .SAMPLE    (control[22]),
-      .TOPRST    (control[21]),
-      .CLKC      (control[20]),
-      .UP_M      (control[19:15]),
-      .DN_M      (control[14:10]),
-      .UP_L      (control[9:5]),
-      .DN_L      (control[4:0]),
+      .SAMPLE    (control[24]),
+      .TOPRST    (control[23]),
+      .CLKC      (control[22]),
+      .UP_M      (control[21:17]),
+      .DN_M      (control[16:12]),
+      .UP_L      (control[11:7]),
+      .DN_L      (control[6:2]),
+      .UP_T      (control[1]),
+      .DN_T      (control[0]),
       .DOUT      (DOUT),
       .DOUT_VALID(DOUT_VALID),
       .CAL_DONE  (result[17]),

@@ -11,7 +11,7 @@ module sar_sequencer_tb;
   logic [10:0] ALPHA_IN = 11'd1024;
   logic [5:0]  OFFSET_IN = 6'd0;
   logic        DEC = 1'b0;
-  logic        SAMPLE, TOPRST, CLKC, DOUT_VALID, CAL_DONE;
+  logic        SAMPLE, TOPRST, CLKC, DOUT_VALID, CAL_DONE, UP_T, DN_T;
   logic [4:0]  UP_M, DN_M, UP_L, DN_L;
   logic [9:0]  DOUT;
   logic [10:0] ALPHA_OUT;
@@ -34,7 +34,7 @@ module sar_sequencer_tb;
   // Every control output is counted, so a pulse between two check points
   // shows up as a count above the expected one.
   logic counting = 1'b0;
-  int changes_sample, changes_toprst, changes_clkc, changes_valid;
+  int changes_sample, changes_toprst, changes_clkc, changes_valid, changes_termination;
   int changes_up[10], changes_down[10];
   int expect_sample, expect_toprst, expect_clkc, expect_valid;
   int expect_up[10], expect_down[10];
@@ -43,6 +43,7 @@ module sar_sequencer_tb;
   always @(TOPRST) if (counting) changes_toprst++;
   always @(CLKC) if (counting) changes_clkc++;
   always @(DOUT_VALID) if (counting) changes_valid++;
+  always @(UP_T or DN_T) if (counting) changes_termination++;
 
   for (genvar j = 0; j < 5; j++) begin : count_moves
     always @(UP_M[4 - j]) if (counting) changes_up[j]++;
@@ -116,6 +117,7 @@ module sar_sequencer_tb;
     if (expect_bit && DOUT !== 10'(reference_word(sent[frame - 1], alphas[frame - 1])))
       fail($sformatf("DOUT = %0d, expected %0d, frame %0d cycle %0d.%0d", DOUT,
                      reference_word(sent[frame - 1], alphas[frame - 1]), frame, cycle, half));
+    if (UP_T !== 1'b0 || DN_T !== 1'b0) fail($sformatf("termination UP %b DN %b in an input frame", UP_T, DN_T));
     if (CAL_DONE !== 1'b0) fail("CAL_DONE is not low");
     if (ALPHA_OUT !== ALPHA_IN) fail("ALPHA_OUT differs from ALPHA_IN");
   endtask
@@ -135,7 +137,7 @@ module sar_sequencer_tb;
     // reset_n is released at this edge, so cycle 0 of frame 0 starts here
     counting = 1'b1;
     expect_sample = 0; expect_toprst = 0; expect_clkc = 0; expect_valid = 0;
-    changes_sample = 0; changes_toprst = 0; changes_clkc = 0; changes_valid = 0;
+    changes_sample = 0; changes_toprst = 0; changes_clkc = 0; changes_valid = 0; changes_termination = 0;
     for (int j = 0; j < 10; j++) begin
       changes_up[j] = 0; changes_down[j] = 0; expect_up[j] = 0; expect_down[j] = 0;
     end
@@ -195,6 +197,7 @@ module sar_sequencer_tb;
     if (changes_toprst != expect_toprst) fail($sformatf("TOPRST changed %0d times, expected %0d", changes_toprst, expect_toprst));
     if (changes_clkc != expect_clkc) fail($sformatf("CLKC changed %0d times, expected %0d", changes_clkc, expect_clkc));
     if (changes_valid != expect_valid) fail($sformatf("DOUT_VALID changed %0d times, expected %0d", changes_valid, expect_valid));
+    if (changes_termination != 0) fail($sformatf("the termination changed %0d times in input frames", changes_termination));
     for (int j = 0; j < 10; j++) begin
       if (changes_up[j] != expect_up[j]) fail($sformatf("UP of capacitor %0d changed %0d times, expected %0d", j, changes_up[j], expect_up[j]));
       if (changes_down[j] != expect_down[j]) fail($sformatf("DN of capacitor %0d changed %0d times, expected %0d", j, changes_down[j], expect_down[j]));
@@ -207,18 +210,24 @@ module sar_sequencer_tb;
     RST_N = 1'b0;
     #1000;
     if (SAMPLE !== 1'b1 || TOPRST !== 1'b1 || CLKC !== 1'b0 || UP_M !== '0 || DN_M !== '0 ||
-        UP_L !== '0 || DN_L !== '0 || $isunknown(DOUT) || DOUT_VALID !== 1'b0)
+        UP_L !== '0 || DN_L !== '0 || UP_T !== 1'b0 || DN_T !== 1'b0 || $isunknown(DOUT) || DOUT_VALID !== 1'b0)
       fail("outputs not at their reset values within 1 ns of RST_N falling");
   endtask
 
   // ANALOG STAND-IN
   // The residue in half output LSBs is the input held when TOPRST opens,
   // minus the DAC's move since then, plus the comparator offset. An MSB unit
-  // weighs 32, an LSB-array code 32 / w, and UP lowers the residue. The
+  // weighs 32, an LSB-array code 32 / w, the P side's termination half a
+  // code, and UP lowers the residue. The
   // offset is given in LSB-array codes; one code is 25 mV / w at the input
   // (0.93 mV at w = 26.8), and that input-referred figure is what is used.
   real lsb_width = 32.0;
   real offset_codes = 0.0;
+
+  // Several cases put a calibration residue exactly on a quarter-read
+  // threshold, where rounding alone would decide. The stand-in and the
+  // reference both add TIE_BREAK codes, so they decide alike.
+  localparam real TIE_BREAK = 1e-6;
   real held_input, held_level;
   real frame_input;
   int  stuck_dec = -1;       // 0 or 1 holds DEC there
@@ -229,6 +238,7 @@ module sar_sequencer_tb;
       level += 32.0 * (16 >> j) * ((UP_M[4 - j] ? 1.0 : 0.0) - (DN_M[4 - j] ? 1.0 : 0.0));
       level += (32.0 / lsb_width) * (16 >> j) * ((UP_L[4 - j] ? 1.0 : 0.0) - (DN_L[4 - j] ? 1.0 : 0.0));
     end
+    level += (32.0 / lsb_width) * 0.5 * ((UP_T ? 1.0 : 0.0) - (DN_T ? 1.0 : 0.0));
     return level;
   endfunction
 
@@ -240,35 +250,38 @@ module sar_sequencer_tb;
   function automatic logic stand_in_decision();
     real residue;
     if (stuck_dec >= 0) return stuck_dec[0];
-    residue = held_input - (stand_in_level() - held_level) + offset_codes * 32.0 / lsb_width;
+    residue = held_input - (stand_in_level() - held_level) + (offset_codes + TIE_BREAK) * 32.0 / lsb_width;
     return residue > 0.0;
   endfunction
 
   // REFERENCE CALIBRATION
-  // Twice the code c that the LSB array finds for a residue r in codes.
-  function automatic int twice_code(input real residue);
-    int twice = 0;
+  // Four times the code c that the LSB array and the termination find for
+  // a residue r in codes.
+  function automatic int four_code(input real residue);
+    int four = 0;
+    int s;
     for (int weight = 16; weight >= 1; weight /= 2) begin
-      int s = residue > 0.0 ? 1 : -1;
-      twice += 2 * weight * s;
+      s = residue > 0.0 ? 1 : -1;
+      four += 4 * weight * s;
       residue -= weight * s;
     end
-    return twice + (residue > 0.0 ? 1 : -1);
+    s = residue > 0.0 ? 1 : -1;
+    four += 2 * s;
+    residue -= 0.5 * s;
+    return four + (residue > 0.0 ? 1 : -1);
   endfunction
 
   int expect_alpha, expect_preset;
   real expect_offset;
 
   task automatic expect_calibration(input real width, input real offset);
-    int code_a, code_b, total, sixteen_w, eight_w;
+    int code_a, code_b, sixteen_w;
     real size;
-    code_a = twice_code(16.0 - width + offset);
-    code_b = twice_code(width - 16.0 + offset);
-    total = 4 * (code_b - code_a);
-    sixteen_w = 256 + total;
-    eight_w = sixteen_w / 2;
-    expect_alpha = (262144 + eight_w / 2) / eight_w;
-    expect_offset = 4.0 * (code_a + code_b) / 16.0;
+    code_a = four_code(16.0 - width + offset + TIE_BREAK);
+    code_b = four_code(width - 16.0 + offset + TIE_BREAK);
+    sixteen_w = 256 + 2 * (code_b - code_a);
+    expect_alpha = (524288 + sixteen_w / 2) / sixteen_w;
+    expect_offset = (code_a + code_b) / 8.0;
     size = $ceil($abs(expect_offset) - 0.5);
     expect_preset = expect_offset < 0.0 ? -int'(size) : int'(size);
   endtask
@@ -291,14 +304,14 @@ module sar_sequencer_tb;
   int          width_frame = -1;     // lsb_width becomes width_after here
   real         width_after;
   int          cal_en_frame = -1;    // CAL_EN toggles here
-  int          sampled_changes[23];
-  int          edge_changes[23];
-  logic [22:0] last_controls;
+  int          sampled_changes[25];
+  int          edge_changes[25];
+  logic [24:0] last_controls;
   bit          watching = 1'b0;
 
-  wire [22:0] controls = {SAMPLE, TOPRST, CLKC, UP_M, DN_M, UP_L, DN_L};
+  wire [24:0] controls = {SAMPLE, TOPRST, CLKC, UP_M, DN_M, UP_L, DN_L, UP_T, DN_T};
 
-  for (genvar i = 0; i < 23; i++) begin : watch_controls
+  for (genvar i = 0; i < 25; i++) begin : watch_controls
     always @(controls[i]) if (watching) edge_changes[i]++;
   end
 
@@ -311,11 +324,12 @@ module sar_sequencer_tb;
     bit calibration = kind == "A" || kind == "B";
     bit input_frame = kind == "D" || kind == "I";
     logic [4:0] up_m, dn_m, up_l, dn_l;
+    logic       up_t, dn_t;
     logic [4:0] preset_bits;
     checks++;
 
     // sampled change count for the pulse check
-    for (int i = 0; i < 23; i++) if (controls[i] !== last_controls[i]) sampled_changes[i]++;
+    for (int i = 0; i < 25; i++) if (controls[i] !== last_controls[i]) sampled_changes[i]++;
     last_controls = controls;
 
     if (SAMPLE !== (input_frame && cycle < 5))
@@ -325,7 +339,7 @@ module sar_sequencer_tb;
     if (CLKC !== (kind != "H" && cycle >= 5 && half == 1))
       fail($sformatf("frame %0d (%c): CLKC = %b in cycle %0d.%0d", frame, kind, CLKC, cycle, half));
 
-    up_m = '0; dn_m = '0; up_l = '0; dn_l = '0;
+    up_m = '0; dn_m = '0; up_l = '0; dn_l = '0; up_t = 1'b0; dn_t = 1'b0;
     preset_bits = 5'(run_preset < 0 ? -run_preset : run_preset);
     if (input_frame) begin
       for (int j = 0; j < 5; j++)
@@ -338,23 +352,34 @@ module sar_sequencer_tb;
         else dn_l = preset_bits;
       end
     end else if (calibration) begin
-      if (cycle >= 10) begin
+      // the step at 6.0, s5 to s9 from 7.0, the termination on s10 at 12.0
+      if (cycle >= 6) begin
         up_m[0] = kind == "A";
         dn_m[0] = kind == "B";
       end else begin
         up_l[4] = kind == "A";
         dn_l[4] = kind == "B";
       end
+      for (int j = 0; j < 5; j++)
+        if (cycle >= 7 + j) begin
+          up_l[4 - j] = decisions[1 + j];
+          dn_l[4 - j] = !decisions[1 + j];
+        end
+      if (cycle >= 12) begin
+        up_t = decisions[6];
+        dn_t = !decisions[6];
+      end
     end
-    if (kind != "H")
+    if (input_frame)
       for (int j = 0; j < 5; j++)
         if (cycle >= 11 + j) begin
           up_l[4 - j] = decisions[5 + j];
           dn_l[4 - j] = !decisions[5 + j];
         end
-    if (UP_M !== up_m || DN_M !== dn_m || UP_L !== up_l || DN_L !== dn_l)
-      fail($sformatf("frame %0d (%c) cycle %0d.%0d: UP_M %b DN_M %b UP_L %b DN_L %b, expected %b %b %b %b",
-                     frame, kind, cycle, half, UP_M, DN_M, UP_L, DN_L, up_m, dn_m, up_l, dn_l));
+    if (UP_M !== up_m || DN_M !== dn_m || UP_L !== up_l || DN_L !== dn_l || UP_T !== up_t || DN_T !== dn_t)
+      fail($sformatf("frame %0d (%c) cycle %0d.%0d: UP_M %b DN_M %b UP_L %b DN_L %b UP_T %b DN_T %b, expected %b %b %b %b %b %b",
+                     frame, kind, cycle, half, UP_M, DN_M, UP_L, DN_L, UP_T, DN_T,
+                     up_m, dn_m, up_l, dn_l, up_t, dn_t));
 
     if (DOUT_VALID !== (cycle == 0 && frame >= 1 && frame_kind(frame - 1) == "I"))
       fail($sformatf("frame %0d (%c): DOUT_VALID = %b in cycle %0d.%0d", frame, kind, DOUT_VALID, cycle, half));
@@ -391,7 +416,7 @@ module sar_sequencer_tb;
 
     watching = 1'b1;
     last_controls = controls;
-    for (int i = 0; i < 23; i++) begin
+    for (int i = 0; i < 25; i++) begin
       sampled_changes[i] = 0;
       edge_changes[i] = 0;
     end
@@ -429,7 +454,7 @@ module sar_sequencer_tb;
     width_frame = -1;
     cal_en_frame = -1;
 
-    for (int i = 0; i < 23; i++)
+    for (int i = 0; i < 25; i++)
       if (edge_changes[i] != sampled_changes[i])
         fail($sformatf("control output %0d changed %0d times but %0d times between samples",
                        i, edge_changes[i], sampled_changes[i]));
@@ -459,7 +484,8 @@ module sar_sequencer_tb;
     #(PERIOD / 3) RST_N = 1'b0;
     #1000;
     if (SAMPLE !== 1'b1 || TOPRST !== 1'b1 || CLKC !== 1'b0 || UP_M !== '0 || DN_M !== '0 ||
-        UP_L !== '0 || DN_L !== '0 || $isunknown(DOUT) || DOUT_VALID !== 1'b0 || CAL_DONE !== 1'b0)
+        UP_L !== '0 || DN_L !== '0 || UP_T !== 1'b0 || DN_T !== 1'b0 || $isunknown(DOUT) || DOUT_VALID !== 1'b0 ||
+        CAL_DONE !== 1'b0)
       fail("outputs not at their reset values within 1 ns of RST_N falling in mid-frame");
   endtask
 

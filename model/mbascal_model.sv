@@ -35,6 +35,7 @@ module mbascal_model;
   logic        dec = 1'b0;
   logic        sample, toprst, clkc;
   logic [4:0]  up_m, dn_m, up_l, dn_l;
+  logic        up_t, dn_t;
   logic [9:0]  dout;
   logic        dout_valid, cal_done;
   logic [10:0] alpha_out;
@@ -43,7 +44,7 @@ module mbascal_model;
   sar_sequencer sequencer (
     .CLK(clk), .RST_N(rst_n), .CAL_EN(cal_en[0]), .ALPHA_IN(alpha_in[10:0]), .OFFSET_IN(offset_in[5:0]),
     .DEC(dec), .SAMPLE(sample), .TOPRST(toprst), .CLKC(clkc),
-    .UP_M(up_m), .DN_M(dn_m), .UP_L(up_l), .DN_L(dn_l),
+    .UP_M(up_m), .DN_M(dn_m), .UP_L(up_l), .DN_L(dn_l), .UP_T(up_t), .DN_T(dn_t),
     .DOUT(dout), .DOUT_VALID(dout_valid), .CAL_DONE(cal_done),
     .ALPHA_OUT(alpha_out), .OFFSET_OUT(offset_out));
 
@@ -186,7 +187,9 @@ module mbascal_model;
   endfunction
 
   // BOTTOM-PLATE LINES
-  // On the N side UP goes to VREFN and DN to VREFP, as the core wires its drivers.
+  // On the N side UP goes to VREFN and DN to VREFP, as the core wires its
+  // drivers. Only the P side's termination has a driver; the N side's sits
+  // at VCM.
   real vin, vinp, vinn;
 
   function real line_voltage(input int k, input bit n_side);
@@ -201,6 +204,9 @@ module mbascal_model;
     end else if (k > SAMPLING_UNIT && k < TERMINATION) begin
       up = up_l[10 - k];
       down = dn_l[10 - k];
+    end else if (k == TERMINATION && !n_side) begin
+      up = up_t;
+      down = dn_t;
     end else begin
       up = 1'b0;
       down = 1'b0;

@@ -13,6 +13,8 @@ module sar_sequencer (
     output logic [4:0]  DN_M,
     output logic [4:0]  UP_L,        // bit 4 is LSB16
     output logic [4:0]  DN_L,
+    output logic        UP_T,        // P side's termination unit
+    output logic        DN_T,
     output logic [9:0]  DOUT,        // offset binary
     output logic        DOUT_VALID,
     output logic        CAL_DONE,
@@ -47,6 +49,7 @@ module sar_sequencer (
   logic [1:0] pair;
   logic       pair_done, last_pair, width_ok, finish, restart;
   logic [5:0] preset_found;
+  logic [10:0] alpha_found;  // pair's first code, then the quotient
 
   // DAC state, see DECISIONS AND DAC STATE
   logic [9:0] up;            // capacitor k moves at the edge ending cycle 5 + k, MSB16 first
@@ -80,49 +83,51 @@ module sar_sequencer (
   // ACCUMULATOR
   // One adder serves three jobs. In input frames it accumulates
   // 2048 (alpha c + 1) in Horner form. In calibration it holds two sums of
-  // the LSB-array codes in separate fields, bits 18:10 and 9:0, with the
+  // the LSB-array codes in separate fields, bits 20:11 and 10:0, with the
   // carry between them cut. In the divider frame the low field is the
-  // partial remainder, offset by 512, and the high field holds the divisor.
-  logic signed [18:0] scaled_correction;
-  logic [18:0]        base, operand;
+  // partial remainder, offset by 1024, and the high field holds the divisor.
+  logic signed [20:0] scaled_correction;
+  logic [20:0]        base, operand;
   logic               negate_low, negate_high, cut;
-  logic [9:0]         sum_low;
-  logic [8:0]         sum_high;
+  logic [10:0]        sum_low;
+  logic [9:0]         sum_high;
   logic               carry_low;
-  logic [18:0]        sum;
+  logic [20:0]        sum;
   logic [10:0]        alpha;             // alpha in use
   logic               calibration_add;   // calibration frame, accumulating
   logic               division_step;
   logic               dividend_bit;
-  logic [5:0]         frame_code;        // s5 to s10 of this frame, 1 for DEC high
-  logic [5:0]         first_code;        // the same for the pair's first frame, in alpha_found
-  logic [5:0]         added_code;
+  logic [6:0]         frame_code;        // s5 to s11 of this frame, 1 for DEC high
+  logic [6:0]         first_code;        // the same for the pair's first frame, in alpha_found
+  logic [6:0]         added_code;
   logic               frame_hit, first_hit, undo, add_code;
 
-  localparam logic [18:0] SUMS_START      = {9'd448, 10'd7};
-  localparam logic [9:0]  REMAINDER_START = 10'd640;   // 128 plus the offset
+  localparam logic [20:0] SUMS_START      = {10'd896, 11'd11};
+  localparam logic [10:0] REMAINDER_START = 11'd1280;  // 256 plus the offset
 
   assign division_step   = dividing && cycle <= 4'd10;
   assign calibration_add = calibrating && !holdoff;
 
   // DIVISION
-  // The high field holds d - 192, 0 to 72 once the width is accepted, and
+  // The high field holds d - 384, 0 to 144 once the width is accepted, and
   // d follows from it without an adder. Each step adds or subtracts d and
-  // also adds 512, which keeps the low field's offset, so bit 9 of the
-  // operand is set. The dividend is 2^18 + floor(d / 2), which rounds the
+  // also adds 1024, which keeps the low field's offset, so bit 10 of the
+  // operand is set. The dividend is 2^19 + floor(d / 2), which rounds the
   // quotient, and its last eleven bits enter the remainder one a step.
-  logic [8:0] divisor;       // d = 8 w, 192 to 264
-  logic [7:0] dividend_low;
+  logic [9:0] divisor;       // d = 16 w, 384 to 528
+  logic [8:0] dividend_low;
 
-  assign divisor      = {scaled_correction[16], {2{~scaled_correction[16]}}, scaled_correction[15:10]};
-  assign dividend_low = divisor[8:1];
-  assign dividend_bit = cycle >= 4'd3 && cycle <= 4'd10 && dividend_low[3'(4'd10 - cycle)];
+  assign divisor      = {scaled_correction[18], {2{~scaled_correction[18]}}, scaled_correction[17:11]};
+  assign dividend_low = divisor[9:1];
+  assign dividend_bit = cycle >= 4'd2 && cycle <= 4'd10 && dividend_low[4'd10 - cycle];
 
   // CALIBRATION SUMS
-  // A code at +31.5 or -31.5 has all six decisions equal.
-  assign frame_code = {up[5], up[6], up[7], up[8], up[9], DEC};
-  assign frame_hit  = frame_code == 6'd0 || frame_code == 6'd63;
-  assign first_hit  = first_code == 6'd0 || first_code == 6'd63;
+  // s10 sits in the termination's flip-flop and s11 in alpha_found[0].
+  // Only s5 to s10 decide the window: a code of +31.25 or more, or of
+  // -31.25 or less, has them all equal, as the half-code read had.
+  assign frame_code = {up[5], up[6], up[7], up[8], up[9], UP_T, alpha_found[0]};
+  assign frame_hit  = frame_code[6:1] == 6'd0 || frame_code[6:1] == 6'd63;
+  assign first_hit  = first_code[6:1] == 6'd0 || first_code[6:1] == 6'd63;
 
   // A pair whose second frame hits takes the first frame's code back out.
   assign undo       = second && !first_hit && frame_hit;
@@ -130,19 +135,19 @@ module sar_sequencer (
   assign added_code = undo ? first_code : frame_code;
 
   assign cut         = calibrating || division_step;
-  assign negate_low  = calibrating ? undo : division_step ? scaled_correction[9] : ~DEC;
+  assign negate_low  = calibrating ? undo : division_step ? scaled_correction[10] : ~DEC;
   assign negate_high = calibrating ? !second : division_step ? 1'b0 : ~DEC;
 
   assign base = calibrating   ? scaled_correction :
-                division_step ? {scaled_correction[18:10], scaled_correction[8:0], dividend_bit} :
-                                {scaled_correction[17:0], 1'b0};
+                division_step ? {scaled_correction[20:11], scaled_correction[9:0], dividend_bit} :
+                                {scaled_correction[19:0], 1'b0};
 
-  assign operand = calibrating   ? (add_code ? {3'd0, added_code, 4'd0, added_code} : 19'd0) :
-                   division_step ? {9'd0, 1'b1, divisor} :
-                                   {8'd0, alpha};
+  assign operand = calibrating   ? (add_code ? {3'd0, added_code, 4'd0, added_code} : 21'd0) :
+                   division_step ? {10'd0, 1'b1, divisor} :
+                                   {10'd0, alpha};
 
-  assign {carry_low, sum_low} = {1'b0, base[9:0]} + {1'b0, operand[9:0] ^ {10{negate_low}}} + 11'(negate_low);
-  assign sum_high = base[18:10] + (operand[18:10] ^ {9{negate_high}}) + 9'(cut ? negate_high : carry_low);
+  assign {carry_low, sum_low} = {1'b0, base[10:0]} + {1'b0, operand[10:0] ^ {11{negate_low}}} + 12'(negate_low);
+  assign sum_high = base[20:11] + (operand[20:11] ^ {10{negate_high}}) + 10'(cut ? negate_high : carry_low);
   assign sum      = {sum_high, sum_low};
 
   always_ff @(posedge CLK or negedge reset_n)
@@ -155,19 +160,20 @@ module sar_sequencer (
     else if (calibrating || division_step || cycle >= 4'd10)
       scaled_correction <= sum;
     else
-      scaled_correction <= 19'sd32;
+      scaled_correction <= 21'sd32;
 
   // CALIBRATION RESULT
-  // Four accepted pairs give 8 w - 192 in the high field and the sum of
-  // all eight codes plus 259 in the low field. P is that low field minus 256,
-  // divided by 8 and rounded toward minus infinity, except that a tie below
-  // zero goes up, so that every tie rounds toward zero.
+  // A frame adds its code in half codes plus 63.5. Four accepted pairs give
+  // 16 w - 384 in the high field and twice the sum of all eight codes plus
+  // 519 in the low field. P is that low field minus 512, divided by 16 and
+  // rounded toward minus infinity, except that a tie below zero goes up, so
+  // that every tie rounds toward zero.
   assign pair_done    = frame_end && calibration_add && second && !first_hit && !frame_hit;
   assign last_pair    = pair_done && pair == 2'd3;
-  assign width_ok     = sum_high <= 9'd72;
+  assign width_ok     = sum_high <= 10'd144;
   assign finish       = last_pair && width_ok;
   assign restart      = last_pair && !width_ok;
-  assign preset_found = {~sum_low[8], sum_low[7:3]} + 6'(~sum_low[8] & (&sum_low[2:0]));
+  assign preset_found = {~sum_low[9], sum_low[8:4]} + 6'(~sum_low[9] & (&sum_low[3:0]));
 
   // CALIBRATION ENGINE
   // Its registers are clocked only during reset, the hold-off, the
@@ -177,11 +183,11 @@ module sar_sequencer (
   logic        engine_enable, engine_clock;
   logic        alpha_enable, alpha_clock;
   logic        preset_enable, preset_clock;
-  logic [10:0] alpha_found;
   logic [5:0]  preset;
 
   assign engine_enable = !reset_n || calibrating || dividing;
-  assign alpha_enable  = division_step || (calibration_add && !second && cycle >= 4'd10);
+  assign alpha_enable  = division_step ||
+                         (calibration_add && cycle <= 4'd12 && (second ? cycle == 4'd12 : cycle >= 4'd6));
   assign preset_enable = finish;
 
   clock_gate engine_gate (.CLK, .ENABLE(engine_enable), .GATED(engine_clock));
@@ -221,13 +227,15 @@ module sar_sequencer (
     end
 
   // Before the division the register keeps the first frame's code of each
-  // pair, shifted in from DEC. The division shifts it out, and each step
-  // shifts in the sign of the new remainder as a quotient bit.
+  // pair, s5 to s11 shifted in from DEC. The second frame shifts in its own
+  // s11 only, which moves the first code up by one bit. The division shifts
+  // it out, and each step shifts in the sign of the new remainder as a
+  // quotient bit.
   always_ff @(posedge alpha_clock or negedge RST_N)
     if (!RST_N) alpha_found <= '0;
-    else        alpha_found <= {alpha_found[9:0], calibrating ? DEC : sum_low[9]};
+    else        alpha_found <= {alpha_found[9:0], calibrating ? DEC : sum_low[10]};
 
-  assign first_code = alpha_found[5:0];
+  assign first_code = alpha_found[7:1];
 
   always_ff @(posedge preset_clock or negedge RST_N)
     if (!RST_N) preset <= '0;
@@ -277,15 +285,14 @@ module sar_sequencer (
         down[4:0] <= '0;
       end
       for (int k = 0; k < 5; k++)
-        if (cycle == 4'(5 + k)) begin
-          if (calibration_add) begin
-            up[k]   <= k == 4 && !second;
-            down[k] <= k == 4 && second;
-          end else begin
-            up[k]   <= DEC;
-            down[k] <= ~DEC;
-          end
+        if (cycle == 4'(5 + k) && !calibration_add) begin
+          up[k]   <= DEC;
+          down[k] <= ~DEC;
         end
+      if (cycle == 4'd5 && calibration_add) begin
+        up[4]   <= !second;
+        down[4] <= second;
+      end
     end
 
   always_ff @(posedge CLK or negedge RST_N)
@@ -300,15 +307,31 @@ module sar_sequencer (
       up[5]   <= next_up_step || (next_input && preset_negative && preset_size[4]);
       down[5] <= next_down_step || (next_input && !preset_negative && preset_size[4]);
     end else begin
-      if ((cycle == 4'd4 && !calibrating) || cycle == 4'd9) begin
+      if (cycle == (calibrating ? 4'd5 : 4'd4)) begin
         up[9:5]   <= '0;
         down[9:5] <= '0;
       end
       for (int k = 0; k < 5; k++)
-        if (cycle == 4'(10 + k) && !holdoff) begin
+        if ((calibrating ? cycle == 4'(6 + k) : cycle == 4'(10 + k)) && !holdoff) begin
           up[5 + k]   <= DEC;
           down[5 + k] <= ~DEC;
         end
+    end
+
+  // TERMINATION
+  // In a calibration frame the P side's termination unit moves against s10
+  // at 12.0, as a P-side LSB1 would, which is half a code of the
+  // differential LSB-array code. It sits at VCM in every other frame.
+  always_ff @(posedge engine_clock or negedge RST_N)
+    if (!RST_N) begin
+      UP_T <= 1'b0;
+      DN_T <= 1'b0;
+    end else if (!reset_n || frame_end) begin
+      UP_T <= 1'b0;
+      DN_T <= 1'b0;
+    end else if (cycle == 4'd11 && calibration_add) begin
+      UP_T <= DEC;
+      DN_T <= ~DEC;
     end
 
   // DAC OUTPUTS
@@ -323,8 +346,7 @@ module sar_sequencer (
   // GAIN CORRECTION
   // The start value 32 becomes the rounding term after six doublings. DEC
   // feeds the adder directly, so the comparator must settle an adder delay
-  // before the edges that end cycles 10 to 15. The same holds for the
-  // calibration's window, sums and preset at the edge that ends cycle 15.
+  // before the edges that end cycles 10 to 15.
   logic signed [5:0]  correction;    // floor((alpha c + 1) / 2)
   logic signed [11:0] word;
   logic [9:0]         word_clamped;

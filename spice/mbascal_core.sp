@@ -11,7 +11,7 @@ xseq CLK RST_N CAL_EN
 + OFFSET_IN_5 OFFSET_IN_4 OFFSET_IN_3 OFFSET_IN_2 OFFSET_IN_1 OFFSET_IN_0
 + DEC SAMPLE_Q TOPRST_Q CLKC_Q
 + UP_M_Q_4 UP_M_Q_3 UP_M_Q_2 UP_M_Q_1 UP_M_Q_0 DN_M_Q_4 DN_M_Q_3 DN_M_Q_2 DN_M_Q_1 DN_M_Q_0
-+ UP_L_Q_4 UP_L_Q_3 UP_L_Q_2 UP_L_Q_1 UP_L_Q_0 DN_L_Q_4 DN_L_Q_3 DN_L_Q_2 DN_L_Q_1 DN_L_Q_0
++ UP_L_Q_4 UP_L_Q_3 UP_L_Q_2 UP_L_Q_1 UP_L_Q_0 DN_L_Q_4 DN_L_Q_3 DN_L_Q_2 DN_L_Q_1 DN_L_Q_0 UP_T_Q DN_T_Q
 + DOUT_9 DOUT_8 DOUT_7 DOUT_6 DOUT_5 DOUT_4 DOUT_3 DOUT_2 DOUT_1 DOUT_0 DOUT_VALID CAL_DONE
 + ALPHA_OUT_10 ALPHA_OUT_9 ALPHA_OUT_8 ALPHA_OUT_7 ALPHA_OUT_6 ALPHA_OUT_5 ALPHA_OUT_4 ALPHA_OUT_3 ALPHA_OUT_2 ALPHA_OUT_1 ALPHA_OUT_0
 + OFFSET_OUT_5 OFFSET_OUT_4 OFFSET_OUT_3 OFFSET_OUT_2 OFFSET_OUT_1 OFFSET_OUT_0
@@ -44,6 +44,8 @@ xbuf_dn_l3 DN_L_3 DN_L_Q_3 VDD VSS sg13g2_buf_2
 xbuf_dn_l2 DN_L_2 DN_L_Q_2 VDD VSS sg13g2_buf_2
 xbuf_dn_l1 DN_L_1 DN_L_Q_1 VDD VSS sg13g2_buf_2
 xbuf_dn_l0 DN_L_0 DN_L_Q_0 VDD VSS sg13g2_buf_2
+xbuf_up_t UP_T UP_T_Q VDD VSS sg13g2_buf_2
+xbuf_dn_t DN_T DN_T_Q VDD VSS sg13g2_buf_2
 
 * COMPARATOR TO LOGIC
 xbuf_dec DEC OUTP VDD VSS sg13g2_buf_1
@@ -85,12 +87,14 @@ xw_dn_l3 DN_L_3 VSS cparasitic c=8f
 xw_dn_l2 DN_L_2 VSS cparasitic c=8f
 xw_dn_l1 DN_L_1 VSS cparasitic c=8f
 xw_dn_l0 DN_L_0 VSS cparasitic c=8f
+xw_up_t UP_T VSS cparasitic c=8f        ; P side only, kept at the LSB lines' estimate
+xw_dn_t DN_T VSS cparasitic c=8f
 
 * P SIDE
 xbootp VDD VSS INP VGP SAMPLE bootstrap
 xrstp TOPP TOPLP VCM TOPRST VSS top_reset
 xdacp TOPP TOPLP BMP4 BMP3 BMP2 BMP1 BMP0 BSP
-+ BLP4 BLP3 BLP2 BLP1 BLP0 VCM VSS cdac
++ BLP4 BLP3 BLP2 BLP1 BLP0 BTP VSS cdac
 xdonep VDD VSS SAMPLE DONEP DONEP_B sample_done
 xdmp4 VDD VSS BMP4 INP VGP VREFP VCM VREFN DONEP DONEP_B UP_M_4 DN_M_4 dac_driver size=16
 xdmp3 VDD VSS BMP3 INP VGP VREFP VCM VREFN DONEP DONEP_B UP_M_3 DN_M_3 dac_driver size=8
@@ -103,6 +107,8 @@ xdlp3 VDD VSS BLP3 VREFP VCM VREFN UP_L_3 DN_L_3 lsb_driver size=8
 xdlp2 VDD VSS BLP2 VREFP VCM VREFN UP_L_2 DN_L_2 lsb_driver size=4
 xdlp1 VDD VSS BLP1 VREFP VCM VREFN UP_L_1 DN_L_1 lsb_driver size=2
 xdlp0 VDD VSS BLP0 VREFP VCM VREFN UP_L_0 DN_L_0 lsb_driver size=1
+* The termination moves in calibration frames only, against s10. The N side's stays on VCM.
+xdlpt VDD VSS BTP VREFP VCM VREFN UP_T DN_T lsb_driver size=1
 
 * N SIDE
 xbootn VDD VSS INN VGN SAMPLE bootstrap
