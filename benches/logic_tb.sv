@@ -309,8 +309,14 @@ module logic_tb;
   // bound leaves room for the rounding of the weights' arithmetic.
   localparam real WIDTH_BOUND = 0.25 + 1e-9;
 
+  // w from the last pair's codes as the engine read them
+  function automatic real last_pair_width();
+    int last = calibration_codes.size() - 1;
+    return last < 1 ? 0.0 : found_width(calibration_codes[last - 1], calibration_codes[last]);
+  endfunction
+
   task automatic check_width(input real width);
-    real found = found_width(expect_code_a, expect_code_b);
+    real found = last_pair_width();
     check($abs(found - width) <= WIDTH_BOUND, $sformatf("w found %0.4f, true %0.4f", found, width));
   endtask
 
@@ -357,7 +363,7 @@ module logic_tb;
       check_width(width);
       if (sweep)
         $display("sweep w %0.6f offset %0.1f mV: found %0.6f, from ALPHA_OUT %0.6f", width, offsets[k] * 1e3,
-                 found_width(expect_code_a, expect_code_b), 32768.0 / model.alpha_out);
+                 last_pair_width(), 32768.0 / model.alpha_out);
       else
         $display("case %s: ALPHA_OUT %0d, OFFSET_OUT %0d, codes %0.2f %0.2f, o %0.3f", label, model.alpha_out,
                  $signed(model.offset_out), expect_code_a, expect_code_b, offset_codes(offsets[k]));
