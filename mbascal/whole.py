@@ -81,6 +81,11 @@ def deck(folder, view, values, stop, alpha, start, calibrate=False, first=0):
     lines += [f".param offset_bit_{k}=0" for k in range(5, -1, -1)]
     lines.append(f".param cal_en={int(calibrate)}")
     lines.append(input_source(values, first))
+    # The calibration decides residues of a tenth of a code, about 80 uV. At
+    # the default reltol the few time steps across each strobe move the latch's
+    # trip point by up to 0.7 mV, which reads as a memory of the last decision.
+    if calibrate:
+        lines.append(".option reltol=1e-4")
     lines.append(f".tran 1n {stop:.6e}" + (" uic" if start == "zero" else ""))
     body = (ROOT / "benches/whole.sp").read_text().split("\n", 1)[1]
     path = folder / "whole_run.sp"
