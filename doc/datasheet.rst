@@ -120,10 +120,14 @@ Calibration and use
 
 With CAL_EN high when RST_N is released, the macro waits 64 cycles for its
 bias and then calibrates with the input unused. Each calibration frame
-holds LSB16 at the reference that MSB1 then moves to, so the LSB array
-converts the difference of the two steps plus the comparator's offset. Four
-pairs of frames (one up, one down) give w, the MSB1 step in LSB-array codes,
-and the offset o. A pair with a code at the window's edge (±31.5) is
+holds LSB16 at the reference that MSB1 then moves to. At cycle 6.0 LSB16
+returns to VCM and MSB1 moves, and the LSB array converts the difference of
+the two steps plus the comparator's offset with decisions s5 to s10 at 6.5
+to 11.5. At 12.0 the P side's termination unit moves half a code against
+s10, and s11 at 12.5 reads each code to a quarter code,
+c = 16 s5 + 8 s6 + 4 s7 + 2 s8 + s9 + s10/2 + s11/4. Four pairs of frames
+(one up, one down) give w, the MSB1 step in LSB-array codes, and the offset
+o. A pair with a code at the window's edge (±31.25 or beyond) is
 repeated, and a w outside 24 to 33 starts the calibration again. Alpha =
 32 / w is divided out during the next frame, whose word is dropped, and
 CAL_DONE then rises. From then on ALPHA_OUT shows alpha and OFFSET_OUT the

@@ -40,3 +40,6 @@ An error of 0.46 code in w is 1.4% on the LSB array's gain, about 0.2 LSB
 at the MSB transitions. Whether the comparator noise at each corner dithers
 the codes enough for 1/8 code is not shown by this bench. The Cp record
 (forced ±0.3 code) and the ``whole`` bench's alpha_step row bear on it.
+
+The engine now reads each code to a quarter code, which bounds the
+noiseless error at 1/4 code (design note "Calibration: the quarter read").
