@@ -160,9 +160,8 @@ The following are defined:
 Results
 -------
 
-Every figure below comes from a run of this design on 2026-12-24 at the
-corner named, one bench and corner a run (``signoff sim
-signoff/mbascal.toml BENCH --corner C``). The source says whether the
+Every figure below comes from the clean-clone run of ``.ci/run`` on tree
+398ce5a (2026-12-24, ``signoff run signoff/mbascal.toml``, SIGNOFF PASS). The source says whether the
 figure comes from the real-number model, from transistors with the
 extracted array (every other block schematic, with estimated wire loads) or
 from the schematic alone. The corners are tt (tt, 1.2 V, 27 C), slow_cold
@@ -180,9 +179,9 @@ passives).
      - Source, bench
    * - SNDR, -1 dBFS at 999.3 kHz, after calibration
      - at least 56 dB (59 stretch)
-     - 58.56 dB
-     - 58.88 dB
-     - 58.32 dB
+     - 58.54 dB
+     - 58.74 dB
+     - 58.33 dB
      - model, ``model``
    * - DNL after calibration, worst of nominal and ±8 mV offset
      - at most 0.7 LSB
@@ -222,21 +221,21 @@ passives).
      - extracted array, ``whole``
    * - Measured w against w of the loaded array
      - at most 1 code
-     - 0.33 code
-     - 0.31 code
-     - 0.64 code
+     - 0.072 code
+     - 0.046 code
+     - 0.104 code
      - extracted array, ``whole``
    * - Code error, eight DC inputs from -0.75 to +0.75 V
      - at most 2 LSB
      - 1 LSB
-     - 0 LSB
-     - 0 LSB
+     - 1 LSB
+     - 1 LSB
      - extracted array, ``whole``
    * - Model against transistors, the same inputs
      - at most 1 LSB
      - 0 LSB
-     - 1 LSB
-     - 1 LSB
+     - 0 LSB
+     - 0 LSB
      - extracted array and model, ``whole``
    * - Code error, sequencer as kit cells on transistors
      - at most 2 LSB
@@ -246,19 +245,19 @@ passives).
      - extracted array, ``whole_tt``
    * - Supply current at 2 MS/s, references excluded
      - at most 400 uA
-     - 120.3 uA
+     - 127.9 uA
      -
      -
      - extracted array, ``whole_tt``
    * - Comparator noise, input-referred, at the corner's temperature
      - at most 400 uV rms (250 stretch)
-     - 170.4 uV
-     - 140.8 uV
-     - 205.5 uV
+     - 171.4 uV
+     - 141.5 uV
+     - 207.1 uV
      - schematic, ``comparator_noise`` (estimate from .noise)
    * - Comparator offset, mean ± 3 sigma of 30 samples
      - within ±8 mV
-     - -4.92 to +5.04 mV
+     - -5.14 to +5.32 mV
      -
      -
      - schematic, ``comparator_offset``
@@ -270,30 +269,33 @@ passives).
      - schematic, ``startup``
 
 The noise figures are those that the model bench read from
-``comparator_noise`` at each corner. The offset and start-up figures are
-from ``signoff run signoff/mbascal.toml`` on 2026-12-24. On transistors
-the calibration found w = 26.49 at tt and slow_cold and 27.49 at fast_hot,
-so alpha = 1.2080 and 1.1641, and P = 0. Without noise every calibration
-code repeats, so w is found on a half-code grid; the model with noise found
-alpha 1.1963 to 1.2021.
+``comparator_noise`` at each corner. On transistors the calibration found
+w = 26.749 at every corner (alpha 1.1963, P = 0), against the circuit's own
+step of 26.822, 26.796 and 26.852 read from the residues at the
+calibration strobes. The model's ramp at that alpha and P has a DNL of
+0.437 LSB and no missing code at every corner. The comparator keeps at most
+4.4 uV of its last decision (slow_cold, -40 C, after a full-scale input).
 
 The logic was checked by the self-checking testbench around the model
-(bench ``logic``, no failures in 2 x 502 checks at Cp of 0 and 6.4 Cu),
+(bench ``logic``, no failures at Cp of 0 and 6.4 Cu and over w from 24 to
+32 in 1/16 code at 0 and ±8 mV, with the calibrated w within 1/4 code),
 the reset test (no unknown output) and the stock OpenROAD flow (bench
-``flow``: no routing violation, setup slack 2.785 ns at the slow Liberty
-corner, hold slack 0.107 ns at the fast one, 5% derate).
+``flow``: 976 cells, no routing violation, setup slack 3.094 ns at the slow
+Liberty corner, hold slack 0.099 ns at the fast one, 5% derate).
 
 The drawn array, from ``signoff run signoff/cdac.toml`` (extracted layout,
 loaded as in the core), has w of 26.821, 26.795 and 26.853 at tt,
 slow_cold and fast_hot, and a DNL of 0.422 LSB after any calibration within
 ±0.3 code of w.
 
-Records outside CI, whose files name their runs: the model's DNL over the
-TOPL parasitic with a forced calibration error of ±0.3 code
-(``doc/records/model_cp.rst``) and its Monte Carlo of the kit's MIM mismatch
-over 200 seeds (``doc/records/model_mc.rst``), whose DNL yield is 86.0%
-against 0.7 LSB and SNDR yield 100% against 56 dB, because the MSB array's
-mismatch is not calibrated. On transistors, ``whole`` on a comparator
+Records outside CI, whose files name their runs (tree fdc332e, before the
+comparator's equaliser): the model's calibration error over 200 noise seeds,
+0.24 to 0.28 code at the 99.7th percentile (``doc/records/model_cal.rst``),
+the model's DNL over the TOPL parasitic at the calibration's own error range
+(``doc/records/model_cp.rst``), and its Monte Carlo of the kit's MIM
+mismatch over 200 seeds (``doc/records/model_mc.rst``), whose DNL yield is
+87.5% against 0.7 LSB (95.5% for an ideal bridge) and SNDR yield 100%
+against 56 dB, because the MSB array's mismatch is not calibrated. On transistors, ``whole`` on a comparator
 mismatch sample with 3.7 mV of offset calibrated to P = +4 and converted every
 input within 1 LSB (``doc/records/offset_crossing.rst``).
 

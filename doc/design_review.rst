@@ -241,10 +241,11 @@ said so.
        moves half a code against s10 at cycle 12.0, and s11 is read at
        12.5. The calibration frame's step comes at 6.0 and s5 to s10 at
        6.5 to 11.5. Input frames keep their timing.
-     - Planned with the quarter read, not in this tree: bench ``logic`` on
-       the noiseless model over w from 24 to 32 in 1/16 code at offsets
-       of 0 and ±8 mV, error at most 1/4 code, and a planted fault that
-       flips the termination's sign and must fail it.
+     - Bench ``logic`` on the noiseless model over w from 24 to 32 in
+       1/16 code at offsets of 0 and ±8 mV, the engine's w within 1/4
+       code. The planted fault termination_sign (the termination moved
+       with s10) fails logic_bench. ``whole`` rows calibration_error and
+       model_step on transistors at every corner.
    * - R17
      - MSB16 moves TOP by about 429 codes against a ±31.5 window, so a pair
        of the alpha kind saturates and repeats without end. A fractional
@@ -287,9 +288,9 @@ said so.
      - The run-time records: the transistor count of ``make rtl`` and the
        CPU time, timepoints and iterations of ``whole`` and ``whole_tt`` at
        each change, in the design notes "Run time with the calibration
-       engine" and "Calibration engine over its transistor budget". The
-       engine is 50 transistors over its budget today (pending
-       engine_budget).
+       engine", "Calibration engine over its transistor budget" and
+       "Calibration: the quarter read". With the quarter read the engine
+       adds 1960 transistors against its 1500 (pending engine_budget).
    * - R20
      - Power-down fights the bias start-up, and wake-up has no hold-off.
        With the core held off, the start-up device conducts tens of uA, and
@@ -312,8 +313,8 @@ said so.
        correction.
      - The record of ``make model_cal`` (doc/records/model_cal.rst): the
        model's own calibration over 200 fixed noise seeds at every corner,
-       row cal_error on the 99.7th percentile of the error's magnitude.
-       With the half-code read it misses at every corner.
+       row cal_error on the 99.7th percentile of the error's magnitude,
+       0.24 to 0.28 code with the quarter read.
    * - R22
      - In background mode the preset can toggle. With o near k + 0.5, P
        flips between k and k + 1 from update to update, and a DC reading

@@ -60,11 +60,10 @@ Results
 Cost
 ----
 
-The engine grew from 557 cells and 5096 transistors to 600 cells and 5508
-transistors (``make rtl``), twice the 200 the plan expected: four flip-flops
-and the wider adder, multiplexers and decoding. Two restructurings saved
-nothing. With the comparator's changes the core holds 619 cells (5506
-transistors) in the cell view.
+The sequencer grew from 557 cells and 5096 transistors to 619 cells and
+5506 transistors (``make rtl`` on tree 398ce5a), twice the 200 transistors
+the plan expected: four flip-flops and the wider adder, multiplexers and
+decoding. Two restructurings saved nothing.
 
 ==================================  =========  ===========  ==========
 Run (tt)                            CPU s      timepoints   iterations
@@ -88,3 +87,12 @@ reltol 1e-4 is set on the calibrating run alone, because at the default the
 few time steps across a strobe move the latch's trip point by up to 0.7 mV,
 and the calibration decides residues of a tenth of a code (design note
 "Comparator memory").
+
+The clean-clone run of ``.ci/run`` on tree 398ce5a (2026-12-24, with the
+comparator's equaliser) ran beside the 200-die Monte Carlo record on six
+processes, so its CPU seconds are inflated: ``whole`` took 1484, 1547 and
+1470 s at tt, slow_cold and fast_hot (56,591, 57,063 and 55,437 timepoints,
+191,877, 198,091 and 186,794 iterations), ``whole_tt`` 1622 s (6216
+timepoints, 29,487 iterations), and all of CI 2482 s. Unloaded figures for
+that tree were not measured, so ``whole_tt`` is not shown within 20 CPU
+minutes (pending whole_tt_runtime).

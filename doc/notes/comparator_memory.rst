@@ -61,7 +61,7 @@ inverted copy of it (XDELP, XDELN, XDELC), so it can never overlap a strobe.
 A direct ngspice run of the comparator with its bias and a buf_2 on CLKC gave
 pulses of 1.46 ns at tt, 1.73 ns at slow_cold (-40 C) and 1.50 ns at
 fast_hot (105 C), which leave more than 13 ns for the preamp to settle on
-the new residue. The equaliser adds nine transistors.
+the new residue. The equaliser adds eight transistors.
 
 ``signoff sim signoff/mbascal.toml comparator_memory --corner C --at temp=T``
 with the equaliser (2026-12-24, schematic) then gave 4.4 uV at slow_cold and

@@ -22,54 +22,63 @@ before the word is rounded to 10 bits.
 
 ## Results
 
-The figures below come from `signoff sim signoff/mbascal.toml BENCH
---corner C` runs on 2026-12-24, one run a bench and corner, and were
-recorded at tree be8fbfb (the lsb_weight figures at tree b119445).
-Both sides' bridge arrays are the drawn `cdac` cell, extracted (capacitance
-only), and every other block is schematic with estimated wire loads. The
-model rows come from the real-number model with the extracted array's
-weights and the comparator's offset and noise rerun at the same corner.
-Each figure is the worst over tt, slow_cold (ss, 1.08 V, -40 C) and fast_hot
-(ff, 1.32 V, 105 C) unless the row says otherwise. `doc/datasheet.rst` has
-every corner's figures, the area and the plots.
+The figures below come from the clean-clone run of `.ci/run` on tree
+398ce5a (2026-12-24, `signoff run signoff/mbascal.toml`, SIGNOFF PASS on
+both configurations). Both sides' bridge arrays are the drawn `cdac` cell,
+extracted (capacitance only), and every other block is schematic with
+estimated wire loads. The model rows come from the real-number model with
+the extracted array's weights and the comparator's offset and noise rerun
+at the same corner. Each figure is the worst over tt, slow_cold (ss,
+1.08 V, -40 C) and fast_hot (ff, 1.32 V, 105 C) unless the row says
+otherwise. `doc/datasheet.rst` has every corner's figures, the area and the
+plots.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| sndr: -1 dBFS sine at 999.3 kHz, after calibration | at least 56 dB | 58.32 dB | fast_hot | model, bench `model` |
+| sndr: -1 dBFS sine at 999.3 kHz, after calibration | at least 56 dB | 58.33 dB | fast_hot | model, bench `model` |
 | dnl after calibration, worst of nominal and ±8 mV offset | at most 0.7 LSB | 0.437 LSB | every corner | model, bench `model` |
 | missing_codes after calibration | 0 | 0 | every corner | model, bench `model` |
 | dnl_uncalibrated (alpha 1, no preset) | printed | 1.0 LSB | every corner | model, bench `model` |
 | alpha_conversions: calibration frames until alpha is held | at most 8 | 8 | every corner | extracted array, bench `whole` |
-| alpha_step: measured w against w from the loaded array | at most 1 code | 0.64 code | fast_hot | extracted array, bench `whole` |
+| alpha_step: measured w against w from the loaded array | at most 1 code | 0.104 code | fast_hot | extracted array, bench `whole` |
 | function: code error, eight DC inputs, after calibration | at most 2 LSB | 1 LSB | tt | extracted array, bench `whole` |
-| agreement: model against transistors, same eight inputs | at most 1 LSB | 1 LSB | slow_cold, fast_hot | extracted array and model, bench `whole` |
+| agreement: model against transistors, same eight inputs | at most 1 LSB | 0 LSB | every corner | extracted array and model, bench `whole` |
 | function_tt: two DC inputs, sequencer as kit cells | at most 2 LSB | 0 LSB | tt | extracted array, bench `whole_tt` |
-| supply_current at 1.2 V and 2 MS/s | at most 400 uA | 120.3 uA | tt | extracted array, bench `whole_tt` |
-| noise: comparator input-referred, from .noise | at most 400 uV rms | 205.5 uV | fast_hot, 105 C | schematic, bench `comparator_noise` |
-| offset: mean ± 3 sigma, 30 fixed-seed samples | within ±8 mV | -4.92 to +5.04 mV | tt | schematic, bench `comparator_offset` |
+| supply_current at 1.2 V and 2 MS/s | at most 400 uA | 127.9 uA | tt | extracted array, bench `whole_tt` |
+| noise: comparator input-referred, from .noise | at most 400 uV rms | 207.1 uV | fast_hot, 105 C | schematic, bench `comparator_noise` |
+| offset: mean ± 3 sigma, 30 fixed-seed samples | within ±8 mV | -5.14 to +5.32 mV | tt | schematic, bench `comparator_offset` |
 | startup: bias to 5% of its current | at most 2 us | 0.064 us | slow_cold | schematic, bench `startup` |
-| logic_bench: failures of the self-checking bench | 0 | 0 | Cp 0 and 6.4 Cu | model with an ideal bridge, bench `logic` |
+| logic_bench: failures of the self-checking bench | 0 | 0 | Cp 0 and 6.4 Cu, w 24 to 32 | model with an ideal bridge, bench `logic` |
 | logic_reset: outputs unknown after reset | 0 | 0 | RTL | Icarus, bench `logic` |
 | route: routing violations after the stock OpenROAD flow | 0 | 0 | | routed sequencer, bench `flow` |
-| setup_slack, 5% derate | at least 0 ns | 2.785 ns | slow Liberty (fast 3.404) | routed sequencer with its SPEF, bench `flow` |
-| hold_slack, 5% derate | at least 0 ns | 0.107 ns | fast Liberty (slow 0.325) | routed sequencer with its SPEF, bench `flow` |
+| setup_slack, 5% derate | at least 0 ns | 3.094 ns | slow Liberty (fast 3.431) | routed sequencer with its SPEF, bench `flow` |
+| hold_slack, 5% derate | at least 0 ns | 0.099 ns | fast Liberty (slow 0.306) | routed sequencer with its SPEF, bench `flow` |
 
-The stretch rows are printed: SNDR reaches 58.3 to 58.9 dB against 59 dB,
-and the comparator noise meets 250 uV. The calibration found w = 26.49 at
-tt and slow_cold and 27.49 at fast_hot on transistors, against 26.80 to
-26.85 from the loaded array, and P = 0 (the nominal comparator has no
-offset). The project's own rows, from the same runs, are: the loaded
-array's alpha in the model (`lsb_weight`, at least 1.0) is 1.1917 to 1.1942,
-and the model's calibration with noise found 1.1963 to 1.2021; the bias also
-starts within 0.064 us with the supply already up and after a 10 ms ramp;
-the preamp tail keeps at least 75 mV above saturation, the preamp gain is
-at least 11.7, and a 0.1 LSB decision takes at most 1.9 ns (schematic); an
-MSB16 reference step settles in 2.7 ns and the move to VCM in 5.2 ns at
-slow_cold (extracted array, schematic drivers); the MSB16 sampling path is
-at most 346 ohm from 0 to 0.8 V, and no bootstrap device or MSB16 sample
-switch sees more than 1.36 V between two terminals, against the 1.65 V that
-the SG13G2 Process Specification (sections 2.1 to 2.3) allows the
-thin-oxide devices (schematic).
+The stretch rows are printed: SNDR reaches 58.3 to 58.7 dB against 59 dB,
+and the comparator noise meets 250 uV. On transistors the calibration
+found w = 26.749 at every corner (ALPHA_OUT 1.1963, P = 0) against the
+circuit's own step of 26.796 to 26.852 read from the residues at the
+calibration strobes. The project's own rows, from the same run, are:
+
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| calibration_error: engine's w against the circuit's own step | at most 0.25 code | 0.103 code | fast_hot | extracted array, bench `whole` |
+| model_step: the model's w against the circuit's own step | at most 0.05 code | 0.0005 code | fast_hot | extracted array and model, bench `whole` |
+| circuit_dnl: model ramp at the transistors' ALPHA_OUT and P | at most 0.7 LSB | 0.437 LSB | every corner | model, bench `whole` |
+| circuit_missing_codes: the same ramp | 0 | 0 | every corner | model, bench `whole` |
+| lsb_weight: alpha of the model's noiseless calibration, lowest of three offsets | at least 1.0 | 1.1855 | fast_hot | model, bench `model` |
+| comparator_memory: trip point kept from the last decision | at most 25 uV | 4.4 uV | slow_cold, -40 C, after full scale | schematic, bench `comparator_memory` |
+| tail_margin, 0.4 V common mode | at least 50 mV | 75.2 mV | slow_cold, 27 C | schematic, bench `comparator_noise` |
+| preamp_gain | at least 10 | 11.73 | fast_hot, 105 C | schematic, bench `comparator_noise` |
+| decision_time, 0.1 LSB after full scale | at most 5 ns | 1.58 ns | slow_cold, -40 C | schematic, bench `comparator_noise` |
+| startup_held, startup_slow | at most 2 us | 0.064 us | slow_cold | schematic, bench `startup` |
+| reference_settling, MSB16 step | at most 12 ns | 2.73 ns | slow_cold | extracted array, schematic drivers, bench `dac_settle` |
+| vcm_settling | at most 12 ns | 5.20 ns | slow_cold | extracted array, schematic drivers, bench `dac_settle` |
+| sample_resistance, MSB16 path | at most 1000 ohm | 346 ohm | slow_cold | schematic, bench `sample_ron` |
+| bootstrap_stress | at most 1.65 V | 1.36 V | fast_hot | schematic, bench `sample_ron` |
+
+The limit of bootstrap_stress is the thin-oxide rating of the SG13G2
+Process Specification, sections 2.1 to 2.3.
 
 The drawn array's figures are from `signoff run signoff/cdac.toml` on
 2026-12-24, recorded at tree 64894e8, extracted layout, with the array loaded as in the core (the
@@ -116,15 +125,19 @@ about 32 minutes, and the other two take a few minutes on two.
 The sequencer is simulated as RTL in Icarus through ngspice's d_cosim
 (`benches/sar_sequencer_cosim.sp`) in `whole`, and as kit cells on
 transistors (`build/rtl/sar_sequencer.spice`, written by `rtl/synth.tcl` and
-`rtl/write_spice.py`, 557 cells and 5096 transistors) in `whole_tt`. It goes
-through the kit's stock OpenROAD flow by `flow/run.py` (bench `flow`, 905
-cells on a 37731 um2 die). `whole` calibrates with CAL_EN high from zero
+`rtl/write_spice.py`, 619 cells and 5506 transistors) in `whole_tt`. It goes
+through the kit's stock OpenROAD flow by `flow/run.py` (bench `flow`, 976
+cells on a 40194 um2 die). `whole` calibrates with CAL_EN high from zero
 state, and `whole_tt` runs with CAL_EN low and ALPHA_IN from the
 capacitances of the extracted array (`mbascal/netlist.py`). The analog
-blocks hold 791 transistors. In the last clean-clone run of `.ci/run` on
-2026-12-24 (tree ae3cd35, 8 cores, empty HOME), `whole` took 587 to 664 s of
-analysis a corner, `whole_tt` 1215 s, and all of CI 1922 s, with SIGNOFF PASS
-on both configurations (design note "Run time with the calibration engine").
+blocks hold 828 transistors. In the last clean-clone run of `.ci/run` on
+2026-12-24 (tree 398ce5a, 8 cores, empty HOME), all of CI took 2482 s with
+SIGNOFF PASS on both configurations, while the 200-die Monte Carlo record
+ran beside it on six processes. In that run `whole` took 1470 to 1547 s of
+analysis a corner (55,400 to 57,100 timepoints) and `whole_tt` 1622 s
+(6216 timepoints); on a machine shared with fewer runs `whole` took 791 to
+846 s a corner and `whole_tt` 1231 s (design note "Calibration: the quarter
+read").
 
 The real-number model (`model/mbascal_model.sv` around the same sequencer
 RTL, run by `mbascal/model.py`) takes its weights from the netlist that
@@ -182,19 +195,20 @@ if set), and the IHP SG13G2 kit under `$PDK_ROOT`.
 `signoff/pending` lists every row, part and check that is not met or not
 built, with its reason. Every row of the specification is measured and met
 except the stretch rows, which gate nothing. Three checks of our own are not
-met: the calibration engine is 50 transistors over its budget of 1500 like
-for like (design note "Calibration engine over its transistor budget"),
-a noiseless calibration finds w within half a code rather than 1/8 (design
-note "Calibration: w on a half-code grid without noise"), and the bootstrap's
-boost depends on the SAMPLE edge. The calibration of MSB16 and MSB8, which
-would raise the Monte Carlo's DNL yield under MIM mismatch, is not built.
+met: the calibration engine adds 1960 transistors against its budget of
+1500 like for like (design notes "Calibration engine over its transistor
+budget" and "Calibration: the quarter read"), `whole_tt` is not shown within
+20 CPU minutes, and the bootstrap's boost depends on the SAMPLE edge. The calibration of MSB16 and MSB8, which would
+raise the Monte Carlo's DNL yield under MIM mismatch, is not built.
 
-The records' own rows miss on today's engine (design note "Model records:
-calibration error, Cp cases and the Monte Carlo's cost"). The model's
-calibration error reaches 0.306 to 0.433 code at the 99.7th percentile
-against 0.3, and five of 15 Cp cases miss the DNL or missing-code row. A
-40-die trial of the Monte Carlo gave a DNL yield of 77.5%, against 97.5% for
-an ideal bridge with the same mismatch.
+The records' own rows (`make records`, judged by `model/records.toml`) are
+listed in `signoff/pending` where they miss. The model's calibration error
+is within 0.3 code at the 99.7th percentile at every corner, but some Cp
+cases at 0.5 Cu or more, and 25 of 200 Monte Carlo dice, miss the DNL or
+missing-code rows. The Monte Carlo's DNL yield is 87.5% with each die's own
+calibration and the same with an exact one, against 95.5% for an ideal
+bridge with the same mismatch (records in `doc/records/`, tree fdc332e,
+before the comparator's equaliser).
 
 The bootstrap's logic edges overshoot VDD by up to 60 mV for under 0.6 ns,
 which stays within the kit's rating (design note "Bootstrap overstress"),
