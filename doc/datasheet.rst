@@ -201,16 +201,17 @@ passives).
      - 1.0 LSB
      - 1.0 LSB
      - model, ``model``
-   * - Alpha of the loaded array, 32 / w (own row ``lsb_weight``)
+   * - Alpha of the model's noiseless calibration, lowest of nominal and
+       ±8 mV offset (own row ``lsb_weight``)
      - at least 1.0
-     - 1.1931
-     - 1.1942
-     - 1.1917
-     - model weights, ``model``
+     - 1.1963
+     - 1.1963
+     - 1.1855
+     - model, ``model``
    * - Alpha found by the model's calibration with noise
      - printed
      - 1.1963
-     - 1.2021
+     - 1.1963
      - 1.1963
      - model, ``model``
    * - Calibration frames until alpha is held
