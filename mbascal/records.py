@@ -128,7 +128,7 @@ def error_summary(errors, percentile=CAL_PERCENTILE):
 
 def ramp_figures(counts):
     code, value = worst_code(counts)
-    return {"dnl": float(np.max(np.abs(linearity.dnl_from_histogram(counts)))),
+    return {"dnl": abs(value),
             "missing": linearity.missing_codes(counts), "code": code, "value": value}
 
 
