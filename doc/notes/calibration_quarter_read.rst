@@ -96,3 +96,8 @@ processes, so its CPU seconds are inflated: ``whole`` took 1484, 1547 and
 timepoints, 29,487 iterations), and all of CI 2482 s. Unloaded figures for
 that tree were not measured, so ``whole_tt`` is not shown within 20 CPU
 minutes (pending whole_tt_runtime).
+
+With the comparator's noise, ``make model_cal`` (tree fdc332e, 200 seeds a
+corner) put the 99.7th percentile of the error at 0.249, 0.241 and 0.283
+code at tt, slow_cold and fast_hot. fast_hot sits within 0.017 code of the
+0.3 code row, so a noisier comparator would take it over.
