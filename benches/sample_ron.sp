@@ -33,6 +33,7 @@ vsample_ron sample_ron_in 0 pwl(0 0 20n 0 20.1n {vdd} 470n {vdd} 470.1n 0 520n 0
 xbuf_sample_ron sample_ron sample_ron_in vdd 0 sg13g2_buf_2
 vramp ramp 0 pwl(0 0 40n 0 440n 0.8)
 xboot_ron vdd 0 ramp vg_ron sample_ron bootstrap
+xw_vg_ron vg_ron 0 cparasitic c=10f
 xdone_ron vdd 0 sample_ron done_ron done_ron_b sample_done
 xron16 vdd 0 bot16 ramp vg_ron vrefp_test vcm_test vrefn_test done_ron done_ron_b 0 0 dac_driver size=16
 xron8 vdd 0 bot8 ramp vg_ron vrefp_test vcm_test vrefn_test done_ron done_ron_b 0 0 dac_driver size=8
@@ -47,6 +48,30 @@ itest4 0 bot4 pwl(0 0 30n 0 31n 8u 445n 8u 446n 0)
 itest2 0 bot2 pwl(0 0 30n 0 31n 4u 445n 4u 446n 0)
 itest1 0 bot1 pwl(0 0 30n 0 31n 2u 445n 2u 446n 0)
 itestsample 0 botsample pwl(0 0 30n 0 31n 2u 445n 2u 446n 0)
+
+* The same at the core's SAMPLE edge: buf_2 with the core's wire and the
+* other side's bootstrap and sample_done. The copy above rises faster, which
+* once cost the bootstrap boost charge, so both are kept.
+xbuf_sample_core sample_core sample_ron_in vdd 0 sg13g2_buf_2
+xw_sample_core sample_core 0 cparasitic c=25f
+xboot_other vdd 0 ramp vg_other sample_core bootstrap
+xw_vg_other vg_other 0 cparasitic c=10f
+xdone_other vdd 0 sample_core done_other done_other_b sample_done
+xboot_core vdd 0 ramp vg_core sample_core bootstrap
+xw_vg_core vg_core 0 cparasitic c=10f
+xdone_core vdd 0 sample_core done_core done_core_b sample_done
+xcore16 vdd 0 core16 ramp vg_core vrefp_test vcm_test vrefn_test done_core done_core_b 0 0 dac_driver size=16
+xcore8 vdd 0 core8 ramp vg_core vrefp_test vcm_test vrefn_test done_core done_core_b 0 0 dac_driver size=8
+xcore4 vdd 0 core4 ramp vg_core vrefp_test vcm_test vrefn_test done_core done_core_b 0 0 dac_driver size=4
+xcore2 vdd 0 core2 ramp vg_core vrefp_test vcm_test vrefn_test done_core done_core_b 0 0 dac_driver size=2
+xcore1 vdd 0 core1 ramp vg_core vrefp_test vcm_test vrefn_test done_core done_core_b 0 0 dac_driver size=1
+xcoresample vdd 0 coresample ramp vg_core vcm_test done_core_b sample_driver
+itestcore16 0 core16 pwl(0 0 30n 0 31n 32u 445n 32u 446n 0)
+itestcore8 0 core8 pwl(0 0 30n 0 31n 16u 445n 16u 446n 0)
+itestcore4 0 core4 pwl(0 0 30n 0 31n 8u 445n 8u 446n 0)
+itestcore2 0 core2 pwl(0 0 30n 0 31n 4u 445n 4u 446n 0)
+itestcore1 0 core1 pwl(0 0 30n 0 31n 2u 445n 2u 446n 0)
+itestcoresample 0 coresample pwl(0 0 30n 0 31n 2u 445n 2u 446n 0)
 
 * Unit drivers after sampling, one for each reference
 xronvcm vdd 0 botvcm vcm_test 0 vrefp_test vcm_test vrefn_test high 0 0 0 dac_driver size=1
@@ -76,7 +101,19 @@ xbuf_up up16 up_in vdd 0 sg13g2_buf_2
 xboot vdd 0 in vg sample bootstrap
 xdac top topl bm4 bm3 bm2 bm1 bm0 bs bl4 bl3 bl2 bl1 bl0 vcm 0 cdac
 xreset top topl vcm toprst 0 top_reset
-ccomparator top 0 30f $ comparator input
+xw_top top 0 cparasitic c=5f
+xbias vdd 0 vbias bias
+xcmp vdd 0 other top clkc outp outn vbias comparator
+xbuf_clkc clkc 0 vdd 0 sg13g2_buf_2
+xw_clkc clkc 0 cparasitic c=5f
+xbuf_dec dec outp vdd 0 sg13g2_buf_1
+xbuf_decn decn outn vdd 0 sg13g2_buf_1
+* The comparator's other input sits on an array-sized capacitor that resets
+* with TOP, as the other side's array would. CLKC is low, the reset state that
+* the core holds through sampling.
+xother other 0 cap_cmim w=23u l=23u
+xother_l other_l 0 cap_cmim w=4u l=4u
+xreset_other other other_l vcm toprst 0 top_reset
 xdone vdd 0 sample done done_b sample_done
 xm4 vdd 0 bm4 in vg vrefp vcm vrefn done done_b up16 dn16 dac_driver size=16
 xm3 vdd 0 bm3 in vg vrefp vcm vrefn done done_b 0 0 dac_driver size=8
@@ -116,6 +153,29 @@ meas tran ron_vrefp_ohm max ronrefp from=40n to=440n
 meas tran ron_vrefn_ohm max ronrefn from=40n to=440n
 meas tran ron_toprst_top_ohm max rontop from=40n to=440n
 meas tran ron_toprst_topl_ohm max rontopl from=40n to=440n
+
+* SAMPLE EDGE
+* Boost at the top of the ramp and MSB16's resistance with SAMPLE at the
+* core's edge, against the faster edge above.
+let roncore16 = (v(core16) - v(ramp)) / 32u
+meas tran ron_msb16_core_edge_ohm max roncore16 from=40n to=440n
+let level_low = 0.1 * v(vdd)[0]
+let level_high = 0.9 * v(vdd)[0]
+meas tran sample_rise trig v(sample_ron) val=$&level_low rise=1 targ v(sample_ron) val=$&level_high rise=1
+meas tran sample_core_rise trig v(sample_core) val=$&level_low rise=1 targ v(sample_core) val=$&level_high rise=1
+let sample_rise_ns = 1e9 * sample_rise
+let sample_core_rise_ns = 1e9 * sample_core_rise
+echo "sample_rise_ns = $&sample_rise_ns"
+echo "sample_core_rise_ns = $&sample_core_rise_ns"
+meas tran boost_fast find v(vg_ron) at=439n
+meas tran boost_core find v(vg_core) at=439n
+meas tran boost_input find v(ramp) at=439n
+let boost_mv = 1000 * (boost_fast - boost_input)
+let boost_core_edge_mv = 1000 * (boost_core - boost_input)
+let boost_edge_mv = abs(boost_core_edge_mv - boost_mv)
+echo "boost_mv = $&boost_mv"
+echo "boost_core_edge_mv = $&boost_core_edge_mv"
+echo "boost_edge_mv = $&boost_edge_mv"
 
 * TRACKING ERROR
 * The charge sampled on MSB16 is set by its bottom-to-top voltage when TOPRST opens.
@@ -181,5 +241,38 @@ end
 echo "stress_v = $&stress_v"
 let vg_peak_v = vecmax(gate)
 echo "vg_peak_v = $&vg_peak_v"
+
+* GATE OXIDE OF THE SAMPLE SWITCHES
+* Where VG is above the lower of the input and the plate by more than the
+* kit's highest threshold (0.55 V), the channel is inverted and the oxide
+* sees VG against that terminal. Elsewhere the whole gate to bulk voltage is
+* counted.
+let gate_oxide_v = 0
+foreach plate bot16 bot8 bot4 bot2 bot1 botsample
+  let low = v(ramp) - (v(ramp) - v($plate)) * (v($plate) lt v(ramp))
+  let inverted = (v(vg_ron) - low) gt 0.55
+  let oxide = vecmax(inverted * (v(vg_ron) - low) + (1 - inverted) * v(vg_ron))
+  if oxide > gate_oxide_v
+    let gate_oxide_v = oxide
+  end
+end
+foreach plate core16 core8 core4 core2 core1 coresample
+  let low = v(ramp) - (v(ramp) - v($plate)) * (v($plate) lt v(ramp))
+  let inverted = (v(vg_core) - low) gt 0.55
+  let oxide = vecmax(inverted * (v(vg_core) - low) + (1 - inverted) * v(vg_core))
+  if oxide > gate_oxide_v
+    let gate_oxide_v = oxide
+  end
+end
+foreach plate bm4 bm3 bm2 bm1 bm0 bs
+  let low = v(in) - (v(in) - v($plate)) * (v($plate) lt v(in))
+  let inverted = (v(vg) - low) gt 0.55
+  let oxide = vecmax(inverted * (v(vg) - low) + (1 - inverted) * v(vg))
+  if oxide > gate_oxide_v
+    let gate_oxide_v = oxide
+  end
+end
+echo "gate_oxide_v = $&gate_oxide_v"
+rusage all
 .endc
 .end

@@ -10,6 +10,7 @@ MSB_BITS = (16, 8, 4, 2, 1)
 WINDOW = 31.5                 # LSB-array codes either way
 PAIRS = 4
 W_RANGE = (24.0, 33.0)        # a w outside restarts the calibration
+LEAKAGE = 1e-4                # -40 dBc beside a coherent tone
 
 
 # DNL
@@ -139,6 +140,54 @@ def sndr_db(codes, cycles):
     if signal <= 0 or rest <= 0:
         raise ValueError("no signal, or a spectrum without noise")
     return float(10 * math.log10(signal / rest))
+
+
+# DISTORTION
+def harmonic_bin(harmonic, cycles, count):
+    """Bin of the spectrum from 0 to count/2 that a harmonic of a coherent tone folds into."""
+    folded = (harmonic * cycles) % count
+    return min(folded, count - folded)
+
+
+def distortion(samples, cycles, harmonics=range(2, 6)):
+    """THD and the residual of a coherently sampled sine, with the fundamental in bin `cycles`.
+
+    Each harmonic is taken from the bin it aliases into. The residual is every
+    bin but DC and the fundamental, so it holds the harmonics as well."""
+    samples = np.asarray(samples, dtype=float)
+    count = samples.size
+    if samples.ndim != 1 or count < 16 or not np.all(np.isfinite(samples)):
+        raise ValueError("need at least 16 finite samples")
+    if cycles != int(cycles) or not 0 < cycles < count / 2 or math.gcd(int(cycles), count) != 1:
+        raise ValueError(f"{cycles} cycles in {count} samples is not coherent and prime to the length")
+    cycles = int(cycles)
+    bins = {harmonic: harmonic_bin(harmonic, cycles, count) for harmonic in harmonics}
+    if not bins:
+        raise ValueError("no harmonic to sum")
+    taken = [0, cycles]
+    for harmonic, place in bins.items():
+        if harmonic < 2 or place in taken:
+            raise ValueError(f"harmonic {harmonic} folds onto bin {place}, which is taken: the record is too short")
+        taken.append(place)
+
+    spectrum = np.abs(np.fft.rfft(samples)) ** 2 / count ** 2
+    spectrum[1:] *= 2
+    if count % 2 == 0:
+        spectrum[-1] /= 2
+    signal = spectrum[cycles]
+    if signal <= 0 or signal < spectrum[1:].sum() / 2:
+        raise ValueError(f"bin {cycles} does not hold the tone")
+    # A tone that does not fit the record spreads into the bins beside it.
+    if max(spectrum[cycles - 1], spectrum[cycles + 1]) > signal * LEAKAGE:
+        raise ValueError(f"the tone leaks beside bin {cycles}: the record is not coherent")
+    harmonic_power = sum(spectrum[place] for place in bins.values())
+    residual = spectrum[1:].sum() - signal
+    return {
+        "amplitude": float(math.sqrt(2 * signal)),
+        "thd_db": float(10 * math.log10(max(harmonic_power, 1e-300) / signal)),
+        "sinad_db": float(10 * math.log10(signal / max(residual, 1e-300))),
+        "bins": bins,
+    }
 
 
 # CALIBRATION

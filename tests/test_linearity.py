@@ -139,6 +139,63 @@ def test_sndr_rejects_garbled():
         linearity.sndr_db(garbled, 127)
 
 
+# DISTORTION
+def tone(count, cycles, levels_dbc, amplitude=0.7):
+    """A sine with harmonics at the given levels, harmonic number to dBc."""
+    phase = 2 * np.pi * cycles * np.arange(count) / count + 0.3
+    samples = amplitude * np.sin(phase)
+    for harmonic, level in levels_dbc.items():
+        samples += amplitude * 10 ** (level / 20) * np.sin(harmonic * phase + 0.1 * harmonic)
+    return samples
+
+
+def test_distortion_sums_known_harmonics():
+    found = linearity.distortion(tone(32, 15, {2: -60, 3: -70}), 15)
+    assert found["thd_db"] == pytest.approx(10 * math.log10(1e-6 + 1e-7), abs=0.01)
+    assert found["amplitude"] == pytest.approx(0.7, rel=1e-6)
+    assert found["bins"] == {2: 2, 3: 13, 4: 4, 5: 11}
+
+
+@pytest.mark.parametrize("harmonic, level", [(2, -66), (3, -66), (4, -72), (5, -72)])
+def test_distortion_finds_each_alias(harmonic, level):
+    found = linearity.distortion(tone(32, 15, {harmonic: level}), 15)
+    assert found["thd_db"] == pytest.approx(level, abs=0.01)
+    found = linearity.distortion(tone(16, 7, {harmonic: level}), 7)
+    assert found["thd_db"] == pytest.approx(level, abs=0.01)
+
+
+def test_distortion_leaves_other_spurs_to_the_residual():
+    samples = tone(32, 15, {2: -70}) + 0.7 * 10 ** (-60 / 20) * np.sin(2 * np.pi * 6 * np.arange(32) / 32)
+    found = linearity.distortion(samples, 15)
+    assert found["thd_db"] == pytest.approx(-70, abs=0.01)
+    assert found["sinad_db"] == pytest.approx(-10 * math.log10(1e-6 + 1e-7), abs=0.01)
+
+
+def test_distortion_ignores_an_offset():
+    found = linearity.distortion(tone(32, 15, {3: -66}) + 0.4, 15)
+    assert found["thd_db"] == pytest.approx(-66, abs=0.01)
+
+
+def test_distortion_rejects_records_that_do_not_fit():
+    with pytest.raises(ValueError):
+        linearity.distortion(tone(32, 16, {}), 16)              # shares a factor with the length
+    with pytest.raises(ValueError):
+        linearity.distortion(tone(32, 15, {}), 15.5)
+    with pytest.raises(ValueError):
+        linearity.distortion(tone(12, 5, {}), 5)                 # too short
+    with pytest.raises(ValueError):
+        linearity.distortion(tone(16, 5, {}), 5, harmonics=range(2, 10))  # 9 folds onto 7
+    with pytest.raises(ValueError):
+        linearity.distortion(tone(32, 15, {}), 13)               # the tone is elsewhere
+    incoherent = 0.7 * np.sin(2 * np.pi * 15.3 * np.arange(32) / 32)
+    with pytest.raises(ValueError):
+        linearity.distortion(incoherent, 15)
+    garbled = tone(32, 15, {})
+    garbled[4] = math.nan
+    with pytest.raises(ValueError):
+        linearity.distortion(garbled, 15)
+
+
 # CALIBRATION
 def test_calibration_sums():
     found = linearity.calibrate([(12.5, -8.5), (13.5, -8.5), (12.5, -9.5), (13.5, -8.5)])
