@@ -36,8 +36,8 @@ XMIPP EARLY_B EARLY VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p
 * START
 * XMON may conduct only once PULL is low, so no boost charge reaches VSS
 * through XMPD however fast SAMPLE rises. START is SAMPLE after PULL's fall,
-* and it falls one stage after SAMPLE. The NMOS pair is wide, so START rises
-* only with PULL near VSS.
+* and it falls one stage after SAMPLE. The series PMOS pair is weak against
+* the NMOS, so START rises only with PULL near VSS.
 XMSN1 START LATE_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMSN2 START PULL VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMSP1 START_MID LATE_B VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -52,7 +52,7 @@ XMSP2 START PULL START_MID VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.2
 * The total is 47 to 53 fF against 326, 296 and 267 fF of XCB, so the
 * capacitor is 6.9, 5.9 and 5.0 times its load. XMON's drain junction lies
 * between VG and TOP, which XMON joins, so it draws nothing.
-XCB TOP BOTTOM cap_cmim w=14u l=14u $ 296 fF at tt, 10% less at bcs
+XCB TOP BOTTOM cap_cmim w=14u l=14u $ 296 fF at tt, 10% more at wcs and less at bcs
 XCTOP TOP VSS cparasitic c=3f $ estimated wire load: n-wells and routing on the top plate
 
 * HOLD: CHARGE TO VDD

@@ -18,9 +18,9 @@ xseq CLK RST_N CAL_EN
 + VDD VSS sar_sequencer
 
 * LOGIC TO ANALOG BUFFERS
-* SAMPLE's rise must stay near 0.4 ns at slow_cold, because a faster one lets
-* each bootstrap lose boost charge to its own pull-down (design note "DAC
-* drivers with shared sampling logic").
+* SAMPLE's edge no longer sets the boost, since each bootstrap starts XMON
+* only after its VG pull-down has let go (design note "Bootstrap boost and the
+* SAMPLE edge"). The buf_2 stays, which is enough for its load.
 xbuf_sample SAMPLE SAMPLE_Q VDD VSS sg13g2_buf_2
 xbuf_toprst TOPRST TOPRST_Q VDD VSS sg13g2_buf_2
 xbuf_clkc CLKC CLKC_Q VDD VSS sg13g2_buf_2

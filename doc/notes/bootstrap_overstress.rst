@@ -84,12 +84,48 @@ is still not met, by the edge excursions above. Tracking (at most 0.0027 mV) and
 MSB16 sampling resistance (at most 303.9 ohm, slow_cold) are unchanged, since
 the circuit was not changed.
 
+Gate oxide of the sample switches
+---------------------------------
+
+The kit's own Process Specification (``libs.doc/doc/SG13G2_os_process_spec.pdf``,
+sections 2.1 to 2.3) states the rating as the measurement condition of each
+table, "VGS <= 1,65 V @ 125 C", for the NMOS, PMOS and iNMOS alike. It says
+nothing of gate to bulk, and its oxide is 2.45 to 2.85 nm (TGOXNW, TGOXPW).
+
+Every NMOS whose gate is VG has its bulk at VSS, and VG reaches the input plus
+about VDD, 1.88 V above VSS at fast_hot with a 0.8 V input. VG is that high
+only while the channel is inverted at the input (or at a plate that the
+switch is pulling to the input). The inversion layer then screens the bulk,
+and the oxide sees the gate against the channel, which is the gate to source
+voltage that the kit rates. The rest of VG to VSS falls across the depletion
+layer under the channel and the junctions to the substrate (BVNPW, 12 V).
+
+``sample_ron`` prints ``gate_oxide_v`` for the six sample switches of each of
+its three VG nodes (both SAMPLE edges and the tracking side, whose MSB16
+starts at either reference). Where VG is more than 0.55 V (the kit's highest
+short-channel threshold, VTN10x013) above the lower of the input and the
+plate, it counts VG against that terminal. Elsewhere it counts the whole gate
+to bulk voltage. The row ``sample_gate_oxide`` holds it to 1.65 V.
+``signoff sim signoff/mbascal.toml sample_ron --corner C`` (2026-12-24,
+uncommitted tree on top of 8f1cd93 that was committed as fe39713, schematic)
+gives:
+
+==========  ==============  ===========  ===========
+Corner      gate_oxide_v    stress_v     vg_peak_v
+==========  ==============  ===========  ===========
+slow_cold   1.313 V         1.166 V      1.691 V
+tt          1.315 V         1.302 V      1.777 V
+fast_hot    1.340 V         1.430 V      1.879 V
+==========  ==============  ===========  ===========
+
+``stress_v`` grew by 0.07 V at fast_hot, because the bootstrap no longer loses
+boost charge at the start of tracking (design note "Bootstrap boost and the
+SAMPLE edge").
+
 What is left
 ------------
 
-Gate to bulk is outside ``stress_v``. Every NMOS whose gate is VG has its bulk
-at VSS, and VG peaks at 1.87 V at fast_hot (``vg_peak_v``). VG is that high
-only while the channel is inverted at the input voltage, so the oxide sees the
-gate to channel voltage, at most 0.92 V (VG against the input). The drain
-junction of XMCAS sees 1.87 V of reverse bias, far below the 12 V junction
-rating. The bench does not measure the gate to channel voltage itself.
+The channel's potential is taken from the switch's terminals, not read from
+the device, and the 0.55 V threshold is the kit's limit at tt, not a
+per-corner value. A switch that left its channel off while VG was high would
+be counted gate to bulk and fail the row.

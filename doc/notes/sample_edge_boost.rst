@@ -34,10 +34,39 @@ SAMPLE's buffer in ``mbascal_core`` is now the kit's buf_2, sized for its
 lighter load. SAMPLE rises in 0.43 ns at slow_cold, and VGP and VGN are again
 within 8 mV of the old circuit over the whole input range.
 
+Fix in the bootstrap
+--------------------
+
+XMSTART's gate is now START, the NOR of LATE_B (SAMPLE through one inverter)
+and PULL, the gate of the VG pull-down XMPD. START rises only once PULL has
+fallen, so XMON connects the capacitor to VG after XMPD is off, whatever the
+edge of SAMPLE. It falls one stage after SAMPLE, ahead of XMGOFF, so the two
+never fight at the end of tracking. The gate adds four transistors to each
+bootstrap.
+
+``sample_ron`` now drives two copies of the on-resistance section: one by a
+buf_2 with nothing else on SAMPLE (the fast edge), and one by a buf_2 with the
+core's load (the 25 fF wire and the other side's bootstrap and sample_done).
+Both VG nodes carry the core's 10 fF of wire.
+``signoff sim signoff/mbascal.toml sample_ron --corner C`` (2026-12-24,
+uncommitted tree on top of 8f1cd93 that was committed as fe39713,
+schematic):
+
+==========  ==============  ==============  ===========  ===============
+Corner      SAMPLE rise     VG above 0.8 V  difference   MSB16 resistance
+==========  ==============  ==============  ===========  ===============
+slow_cold   0.154, 0.421 ns 875.5, 873.7 mV 1.76 mV      284.9, 287.6 ohm
+tt          0.119, 0.320 ns 964.9, 964.6 mV 0.35 mV      162.6, 162.8 ohm
+fast_hot    0.094, 0.242 ns 1072.3 mV both  0.04 mV      128.0 ohm both
+==========  ==============  ==============  ===========  ===============
+
+The row ``sample_edge_boost`` holds the difference to 5 mV. The boost also
+grew, since no charge is lost at the start of tracking: MSB16's resistance at
+slow_cold fell from 346.4 ohm to 284.9 ohm with the fast edge, and VG peaks
+at 1.69 V there (1.65 V before).
+
 What is left
 ------------
 
-The bootstrap itself still depends on the edge. A bootstrap that releases its
-pull-down from XMON's own state would not, and that is the better fix. The
-sample_ron testbench keeps its faster edge, so its resistance and stress
-figures are pessimistic against the core.
+Nothing of the edge. The core keeps its buf_2 on SAMPLE, which is enough for
+its load.
