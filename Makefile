@@ -7,15 +7,32 @@ CONFIGS   = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 .PHONY: all build check test rtl cosim rtl_tb netlist_tb logic_reset layout layout_picture crossings crossings_record plots
 
 # CONVERT EIGHT DC INPUTS AT TT
+# signoff keeps the bench's output in command.log and prints only the figures
+# at the end, so the state of the run is read from its folder every
+# PROGRESS_S seconds while signoff runs.
+WHOLE_RUN  = build/signoff/mbascal.sim.whole
+PROGRESS_S = 60
+
 all: build
-	signoff sim signoff/mbascal.toml whole --corner tt
+	@echo "whole at tt: the transistor converter from zero with the sequencer in co-simulation,"
+	@echo "  its calibration and eight DC inputs, then the model on the same inputs (10 to 15 CPU minutes)"
+	@echo "signoff sim signoff/mbascal.toml whole --corner tt --out $(WHOLE_RUN)"
+	@start=$$(date +%s); \
+	signoff sim signoff/mbascal.toml whole --corner tt --out $(WHOLE_RUN) & run=$$!; \
+	waited=0; while kill -0 $$run 2>/dev/null; do \
+	  sleep 2; waited=$$((waited + 2)); \
+	  if [ $$waited -ge $(PROGRESS_S) ] && kill -0 $$run 2>/dev/null; then \
+	    waited=0; $(PYTHON) -m mbascal.progress $(WHOLE_RUN)/spec/whole/tt --since $$start || true; \
+	  fi; \
+	done; wait $$run
 
 build: rtl cosim layout
 
 # UNIT TESTS AND SIGN-OFF
 check: build test
 	$(MAKE) rtl_tb netlist_tb
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	  echo; echo "signoff/pending, what is not met yet:"; cat signoff/pending; exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

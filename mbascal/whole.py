@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -31,6 +32,11 @@ VIEWS = {
     "cosim": "benches/sar_sequencer_cosim.sp",
     "cells": "build/rtl/sar_sequencer.spice",
 }
+COSIM_IMAGE = "build/rtl/sar_sequencer_cosim.vvp"
+
+# Icarus that finds no image, or a module without the bridges' ports, only
+# warns, and the transistors then run on to the end with a dead sequencer.
+COSIM_FAILED = re.compile(r"^.*(Unable to open input file|mismatched XSPICE/co-simulator).*$", re.M)
 
 
 def inputs(count, span=0.75):
@@ -50,18 +56,25 @@ def input_source(values, first=0):
 
 
 def sequencer_view(view, folder):
-    """Path of the sequencer's netlist for the deck; the co-simulation view gets the root filled in."""
+    """Path of the sequencer's netlist for the deck; the co-simulation view runs a copy of the image in the folder.
+
+    ngspice lowercases the strings of a .model line, so a sim_args path with
+    capitals names no file. The image is copied into the run folder, where
+    ngspice runs, and named there by its lowercase file name alone."""
     source = ROOT / VIEWS[view]
     if not source.exists():
         raise FileNotFoundError(f"{source} is missing: run make first")
     if view == "cells":
         return source
-    image = ROOT / "build/rtl/sar_sequencer_cosim.vvp"
-    if not image.exists():
-        raise FileNotFoundError(f"{image} is missing: run make first")
-    text = source.read_text().replace("$ROOT", str(ROOT))
+    image = ROOT / COSIM_IMAGE
+    if not image.is_file():
+        raise FileNotFoundError(f"{image} is missing: run make build first")
+    text = source.read_text()
+    if f"$ROOT/{COSIM_IMAGE}" not in text:
+        raise ValueError(f"{source} does not name $ROOT/{COSIM_IMAGE}")
+    shutil.copyfile(image, folder / image.name)
     target = folder / source.name
-    target.write_text(text)
+    target.write_text(text.replace(f"$ROOT/{COSIM_IMAGE}", image.name))
     return target
 
 
@@ -94,8 +107,8 @@ def deck(folder, view, values, stop, alpha, start, calibrate=False, first=0):
 
 
 def simulate(path):
-    """Run ngspice in batch and return its log; a failed run raises."""
-    return ngspice.batch(path, "whole_run.log")
+    """Run ngspice in batch and return its log; a failed run, or a co-simulation that did not load, raises."""
+    return ngspice.batch(path, "whole_run.log", "whole", fatal=COSIM_FAILED)
 
 
 def cpu_record(log):
@@ -155,20 +168,32 @@ def frame_residues(times, columns, start):
 
 
 def residue_step(residues):
-    """The LSB array's weights and w from one calibration frame's residues.
+    """The LSB array's weights and w, MSB1 in LSB-array codes, from one calibration frame's residues.
 
     The difference across the step is MSB1 less LSB16, and each later
-    difference is one LSB-array capacitor's move, so w = 16 + |step| / code
-    with the code read from the same frame."""
+    difference is one LSB-array capacitor's move. The code is the array's
+    total over 31 from the same frame, and w is LSB16's own weight in codes
+    plus |step| / code, so a binary error of LSB16 lands in w."""
     if len(residues) != len(CAL_STROBES):
         raise ValueError(f"{len(residues)} residues for {len(CAL_STROBES)} strobes")
     moves = [abs(b - a) for a, b in zip(residues[1:], residues[2:])]
-    weights, termination = moves[:5], moves[5]
-    code = linearity.lsb_code(weights)
+    code = linearity.lsb_code(moves[:5])
     if not code > 0:
         raise ValueError("the LSB array did not move TOP")
+    weights = [move / code for move in moves[:5]]
     step = abs(residues[1] - residues[0]) / code
-    return {"w": 16 + step, "weights": [weight / code for weight in weights], "termination": termination / code}
+    return {"w": weights[0] + step, "weights": weights, "termination": moves[5] / code}
+
+
+def loaded_msb1(side):
+    """MSB1 in LSB-array codes from the model's weights (BM0 over the BL4..BL0 total / 31), as the residues read it."""
+    weights = side["weights"]
+    if len(weights) != 12:
+        raise ValueError(f"{len(weights)} line weights, not 12")
+    code = linearity.lsb_code(weights[6:11])
+    if not code > 0:
+        raise ValueError("the model's LSB array weighs nothing")
+    return weights[4] / code
 
 
 def circuit_step(times, columns, starts):
@@ -307,7 +332,9 @@ def main(argv=None):
               + f", termination {own['termination']:.4f} codes, w spread {own['spread']:.4f} over the frames")
         print(f"circuit_w = {own['w']:.4f}")
         print(f"calibration_error_codes = {abs(measured_w - own['w']):.4f}")
-        print(f"model_step_codes = {abs(loaded[0]['w'] - own['w']):.4f}")
+        loaded_w = loaded_msb1(loaded[0])
+        print(f"msb1_loaded_codes = {loaded_w:.4f}")
+        print(f"model_step_codes = {abs(loaded_w - own['w']):.4f}")
         model_pass(work, loaded, result)
         circuit_ramp(work, loaded, held)
     return 0

@@ -95,11 +95,11 @@ def test_calibration_without_cal_done_fails(tmp_path):
         whole.calibration(*result["data"], VDD / 2)
 
 
-def calibration_residues(w, code, offset=0.2e-3, up=True, termination=0.5):
-    """Residues at the strobes 5.5 to 12.5 of an ideal calibration frame."""
+def calibration_residues(w, code, offset=0.2e-3, up=True, termination=0.5, lsb=(16, 8, 4, 2, 1)):
+    """Residues at the strobes 5.5 to 12.5 of a calibration frame with MSB1 of w codes and the LSB array lsb."""
     sign = 1 if up else -1
-    residues = [offset, offset + sign * (w - 16) * code]
-    for size in (16, 8, 4, 2, 1):
+    residues = [offset, offset + sign * (w - lsb[0]) * code]
+    for size in lsb:
         residues.append(residues[-1] - (size * code if residues[-1] > 0 else -size * code))
     residues.append(residues[-1] - (termination * code if residues[-1] > 0 else -termination * code))
     return residues
@@ -113,6 +113,27 @@ def test_residue_step_reads_w_and_weights():
             assert found["weights"] == pytest.approx([16, 8, 4, 2, 1])
             assert found["termination"] == pytest.approx(0.5)
 
+
+
+def test_residue_step_reads_the_weight_of_lsb16():
+    # LSB16 at 16.4 codes, the array still 31 codes: 16 + step would read 26.4.
+    lsb = (16.4, 7.8, 3.9, 1.95, 0.95)
+    for up in (True, False):
+        found = whole.residue_step(calibration_residues(26.8, 1.4e-3, up=up, lsb=lsb))
+        assert found["w"] == pytest.approx(26.8, abs=1e-9)
+        assert found["weights"] == pytest.approx(list(lsb))
+
+
+def test_loaded_msb1_reads_bm0_against_the_lsb_array():
+    code = 2e-3
+    msb = [429, 214, 107, 54, 26.8]
+    lsb = [16.4, 7.8, 3.9, 1.95, 0.95]
+    weights = [value * code for value in msb + [32] + lsb + [0.5]]
+    assert whole.loaded_msb1({"weights": weights}) == pytest.approx(26.8, abs=1e-9)
+    with pytest.raises(ValueError):
+        whole.loaded_msb1({"weights": weights[:11]})
+    with pytest.raises(ValueError):
+        whole.loaded_msb1({"weights": weights[:6] + [0.0] * 6})
 
 def test_residue_step_uses_the_frame_code():
     # A step read against twice the code would give 16 + 5.4 instead of 26.8.
