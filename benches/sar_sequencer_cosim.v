@@ -51,4 +51,21 @@ module sar_sequencer_cosim (
       $fflush(words);
     end
 
+  // PROGRESS
+  // signoff's start-up file sets norefvalue, so ngspice prints no progress.
+  // The simulated time goes to a file once every 32 clock cycles (1 us),
+  // which make reads while whole runs.
+  integer progress;
+  integer cycles = 0;
+
+  initial progress = $fopen("sar_sequencer_time.txt", "w");
+
+  always @(posedge CLK) begin
+    cycles = cycles + 1;
+    if (cycles % 32 == 0) begin
+      $fdisplay(progress, "%0.3f", $realtime / 1000.0);
+      $fflush(progress);
+    end
+  end
+
 endmodule

@@ -1,4 +1,4 @@
-"""Progress of a running whole bench, read from its run folder while ngspice writes its log."""
+"""Progress of a running whole bench, read from its run folder while ngspice runs."""
 
 import argparse
 import re
@@ -7,8 +7,8 @@ import time
 from pathlib import Path
 
 TRAN = re.compile(r"^\.tran\s+\S+\s+(\S+)", re.M | re.I)
-REFERENCE = re.compile(r"Reference value\s*:\s*(\S+)")
 FINISHED = re.compile(r"Total analysis time")
+CLOCK_FILE = "sar_sequencer_time.txt"   # simulated time in ns, written by the co-simulated sequencer
 
 
 def stop_time(deck_text):
@@ -22,10 +22,10 @@ def stop_time(deck_text):
     return stop
 
 
-def simulated(log_text):
-    """Last time point that ngspice reported as done, in seconds; zero before the first report."""
-    values = REFERENCE.findall(log_text)
-    return float(values[-1]) if values else 0.0
+def simulated(clock_text):
+    """Last simulated time in seconds that the sequencer wrote; zero before its first line."""
+    lines = clock_text.split()
+    return float(lines[-1]) * 1e-9 if lines else 0.0
 
 
 def state(folder):
@@ -40,7 +40,10 @@ def state(folder):
     stop = stop_time(deck.read_text())
     if FINISHED.search(text):
         return f"transient done ({stop * 1e6:.2f} us); codes, calibration and the model's ramp"
-    done = simulated(text)
+    clock = folder / CLOCK_FILE
+    if not clock.exists():
+        return f"transient of {stop * 1e6:.2f} us running (the sequencer on kit cells writes no time)"
+    done = simulated(clock.read_text())
     return f"{done * 1e6:.2f} of {stop * 1e6:.2f} us simulated ({100 * done / stop:.0f}%)"
 
 

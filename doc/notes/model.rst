@@ -121,11 +121,14 @@ Planted fault
 -------------
 
 ``tests/faults/ca_textbook.patch`` sizes Ca at 4.06 x 4.06 um, the textbook
-32/31 Cu, in the layout script and the schematic. On a patched copy, after
-``make layout``, the same weights run at tt printed w = 32.0999 and
-alpha = 0.9971, and a run of ``corner_sides()`` alone gave w = 32.098 at
-slow_cold and 32.103 at fast_hot, alpha 0.9971 at both. Each is below the
-1.0 of the row ``lsb_weight``.
+32/31 Cu, in the layout script and the schematic. The row ``lsb_weight``
+judges ``alpha_array``, 32 / w of the model's weights on the array as the
+core loads it. On a patched worktree of tree 889573b, after ``make layout``,
+``signoff sim signoff/mbascal.toml model --corner C`` (2026-12-24, extracted
+array) read alpha_array = 0.9969 at tt, 0.9970 at slow_cold and 0.9968 at
+fast_hot (w = 32.100, 32.098 and 32.103), each below the row's 1.0. The
+drawn array read 1.1931, 1.1942 and 1.1917 in the same runs (design note
+"Model: lsb_weight on the array, not on a calibrated alpha").
 
 Icarus
 ------
