@@ -1,12 +1,14 @@
 Design review
 =============
 
-The cases below were worked through the plan's own equations in three
+The cases below were worked through the plan's own equations in four
 rounds. The first, before design work, gave R1 to R10 and S1 to S3. The
 second, after the first circuit, took the offset preset, the drawn array
 and the run-time budget and gave R11 to R15. The third took the work after
 the specification (the calibration's accuracy, the comparator's memory,
-the drawn blocks and the new modes) and gave R16 to R23. Each row keeps the
+the drawn blocks and the new modes) and gave R16 to R23. The fourth, after
+the quarter read, read the rows again and ran the comparator on a floating
+top plate, and gave R24 and R25. Each row keeps the
 failing case, its severity, the fix taken into the design and the test or
 run that covers it. A test that is not built, or a case that misses, is
 said so.
@@ -29,9 +31,11 @@ said so.
        lowers TOP by 16 codes and the residue is w - 16.
      - Bench ``logic`` (row logic_bench): calibration on the model at
        Cp = 0 and 6.4 Cu and offsets of 0 and ±8 mV, no code at ±31.5.
-       Without noise w lands within half a code, not 1/8 (design note
-       "Calibration: w on a half-code grid without noise"). ``whole``
-       row alpha_step at every corner, on transistors.
+       Without noise w lands within a quarter code on the quarter read
+       (design note "Calibration: the quarter read"). ``whole`` rows
+       calibration_error and model_step at every corner, on transistors,
+       against the circuit's own w from the residues of the calibration
+       frames (LSB16's measured weight plus the step).
    * - R2
      - Sampling on the LSB array as well gives a gain of (31 + alpha)/32,
        0.6% high: +0.7 V reads 963 instead of 960.
@@ -50,12 +54,14 @@ said so.
      - The unit tests of ``mbascal/linearity.py`` hold the 1.73 LSB
        transition code. Bench ``weights`` places w on the extracted
        array (rows w_fraction and dnl). The record of ``make model_cp``
-       (doc/records/model_cp.rst): the model's DNL over Cp from 0 to
-       2 Cu at the lowest and highest error of the model's own
-       calibration over 200 noise seeds (-0.331 and +0.440 code at tt
-       with the half-code read) and at zero. Five of 15 cases miss rows
-       cp_dnl or cp_missing_codes, every one with Cp of 0.5 Cu or more,
-       where the fraction of w leaves 0.7 to 0.95.
+       (doc/records/model_cp.rst, "DNL of the model over the TOPL
+       parasitic"): the model's DNL over Cp from 0 to 2 Cu at the lowest
+       and highest error of the model's own calibration over 200 noise
+       seeds and at zero. It misses rows cp_dnl and cp_missing_codes in
+       some cases with Cp of 0.5 Cu or more, at MSB transition codes. A
+       w whose fraction leaves 0.7 to 0.95 does not miss by itself (Cp of
+       1.5 Cu meets at every error), so the window is sufficient, not
+       necessary. The misses are listed in ``signoff/pending``.
    * - R4
      - An offset left in every word: 8 mV is 5 LSB at every input.
      - serious
@@ -332,3 +338,38 @@ said so.
        current is set against its noise margin.
      - Not built yet. Planned: the current of each block from
        ``whole_tt`` in the datasheet.
+   * - R24
+     - ``lsb_weight`` on a calibrated alpha passes a light LSB array. The
+       quarter read is good to 1/4 code, so an array up to w = 32.25 can
+       read alpha 1.0 or more. The textbook Ca (w = 32.10) read alpha
+       1.0000 at ±8 mV and was caught only at the nominal offset.
+     - serious
+     - ``lsb_weight`` judges ``alpha_array``, 32 / w of the model's
+       weights on the extracted array as the core loads it. The model's
+       calibrated alpha stays printed.
+     - Bench ``model`` at every corner on the drawn array and on a copy
+       with ``tests/faults/ca_textbook.patch`` and ``make layout``
+       (2026-12-24, tree 889573b): the drawn array meets with
+       alpha_array 1.1931, 1.1942 and 1.1917 at tt, slow_cold and
+       fast_hot, and the fault misses with 0.9969, 0.9970 and 0.9968
+       (design note "Model: lsb_weight on the array, not on a calibrated
+       alpha"). The fault ca_textbook of ``signoff/mbascal.toml`` names
+       the row.
+   * - R25
+     - The comparator's memory was read with TOP driven from ideal
+       sources through 500 ohm, which drains whatever the comparator
+       leaves on TOP within 2 ns, and with an input step of 0.5 ns. In
+       the core TOP floats and settles with the DAC. A floating-TOP deck
+       at ff 105 C read 3 uV of common memory and up to 6 uV following
+       the previous decision, and the equaliser's pulse falls to 0.99 ns
+       at ff -40 C.
+     - serious
+     - The memory and the kickback are read on a floating TOP fed through
+       the array with the DAC's own step timing, after a one-code, a
+       mid-size and a full-scale previous input, at every corner and
+       temperature. ``whole`` prints TOP's differential movement after
+       the equaliser's release.
+     - The floating-top-plate bench with its rows ``kickback`` and
+       ``memory_floating`` at every corner and at -40, 27 and 105 C, and
+       the figure that ``whole`` prints on TOP after the release (built on
+       a parallel branch, figures in its design note).
