@@ -53,7 +53,7 @@ module sar_sequencer_cosim (
 
   // PROGRESS
   // signoff's start-up file sets norefvalue, so ngspice prints no progress.
-  // The simulated time goes to a file once every 32 clock cycles (1 us),
+  // The simulated time goes to a file once a frame (16 cycles, 0.5 us),
   // which make reads while whole runs.
   integer progress;
   integer cycles = 0;
@@ -62,7 +62,7 @@ module sar_sequencer_cosim (
 
   always @(posedge CLK) begin
     cycles = cycles + 1;
-    if (cycles % 32 == 0) begin
+    if (cycles % 16 == 0) begin
       $fdisplay(progress, "%0.3f", $realtime / 1000.0);
       $fflush(progress);
     end

@@ -56,7 +56,7 @@ def test_cosimulation_runs_from_a_path_with_capitals(tmp_path):
     assert data.shape[0] > 100
     assert edges(data[:, 1]) >= 4 and edges(data[:, 3]) >= 4
     clock = [float(line) for line in (folder / "sar_sequencer_time.txt").read_text().split()]
-    assert clock[0] == pytest.approx(15.625 + 31 * 31.25, abs=0.5) and clock[-1] <= STOP_S * 1e9
+    assert clock[0] == pytest.approx(15.625 + 15 * 31.25, abs=0.5) and clock[-1] <= STOP_S * 1e9
 
 
 def test_unloaded_cosimulation_stops_the_run(tmp_path):
