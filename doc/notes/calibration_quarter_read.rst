@@ -56,6 +56,24 @@ Results
   0.437 LSB and no missing code at every corner. The residues gave LSB-array
   weights of 16.016, 7.989, 3.993, 2.001 and 1.001 codes and a termination
   move of 0.500 code at fast_hot.
+- The table above takes LSB16 as exactly 16 codes. Since tree 4e351e1
+  ``whole`` reads the circuit's w as LSB16's weight from the residues plus
+  the step, and ``model_step`` sets it against MSB1 in codes of the model's
+  weights, read the same way. The same runs of ``whole`` on 2026-12-24
+  (tt in a fresh clone of tree 5dd1563 by ``make``, slow_cold and fast_hot
+  by ``signoff sim signoff/mbascal.toml whole --corner C`` on tree
+  5fc6a06, extracted array, other blocks schematic, with the equaliser):
+
+  ==========  =======  ==========  ==========  ===========  ==========  ===========
+  Corner      LSB16    circuit w   engine w    error        model w     model step
+  ==========  =======  ==========  ==========  ===========  ==========  ===========
+  tt          16.017   26.839      26.749      0.090 code   26.839      0.0001 code
+  slow_cold   16.016   26.812      26.749      0.062 code   26.811      0.0003 code
+  fast_hot    16.016   26.868      26.749      0.119 code   26.872      0.0042 code
+  ==========  =======  ==========  ==========  ===========  ==========  ===========
+
+  Every row of ``whole`` was met at every corner. ngspice took 1043 s of CPU
+  at tt, 999 s at slow_cold and 940 s at fast_hot, beside other runs.
 
 Cost
 ----
