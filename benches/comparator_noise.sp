@@ -61,6 +61,17 @@ set halfv = "$&half"
 set quarterv = "$&quarter"
 set preampcm = "$&v(xdut.amp_p)"
 
+* HIGH COMMON MODE
+* TOP's common mode moves against the input's, and 50 mV more lifts the tail node by about as much.
+let cmnominal = v(cm)
+let cmhigh = v(cm) + 0.05
+set cmnominalv = "$&cmnominal"
+alter vcm dc = $&cmhigh
+op
+let tail_margin_high_mv = (v(vddc) - v(xdut.tail) - abs(@n.xdut.xtail.nsg13_lv_pmos[vdss]))*1e3
+echo "tail_margin_high_mv = $&tail_margin_high_mv"
+alter vcm dc = $cmnominalv
+
 * DECISIONS
 * Each small input follows a large one of the opposite sign, so decide_ns includes overdrive recovery.
 tran 10p 125n

@@ -1,4 +1,4 @@
-dac_settle: settling of one side's TOP node
+dac_settle: settling of one side's TOP node, loaded by the comparator
 .include $ROOT/spice/bootstrap.sp
 .include $ROOT/spice/dac_driver.sp
 .include $ROOT/spice/lsb_driver.sp
@@ -9,9 +9,10 @@ dac_settle: settling of one side's TOP node
 .options reltol=1e-4
 
 * SUPPLIES
-* The buffers have their own supply, so the cells' current is read alone.
+* The buffers and the comparator have their own supplies, so the cells' current is read alone.
 vdd vdd 0 {vdd}
 vdd_buffers vdd_buffers 0 {vdd}
+vdd_comparator vdd_comparator 0 {vdd}
 vrefp_source refp_source 0 {vref}
 vcm_source vcm_source 0 {vcm}
 vrefn_source refn_source 0 0
@@ -48,7 +49,6 @@ xboot vdd 0 in vg sample bootstrap
 xdone vdd 0 sample done done_b sample_done
 xdac top topl bm4 bm3 bm2 bm1 bm0 bs bl4 bl3 bl2 bl1 bl0 vcm 0 cdac
 xreset top topl vcm toprst 0 top_reset
-ccomparator top 0 30f $ comparator input
 xw_top top 0 cparasitic c=5f $ estimated wire to the comparator and the top reset
 xm4 vdd 0 bm4 in vg vrefp vcm vrefn done done_b up_msb dn_msb dac_driver size=16
 xm3 vdd 0 bm3 in vg vrefp vcm vrefn done done_b 0 0 dac_driver size=8
@@ -62,50 +62,81 @@ xl2 vdd 0 bl2 vrefp vcm vrefn 0 0 lsb_driver size=4
 xl1 vdd 0 bl1 vrefp vcm vrefn 0 0 lsb_driver size=2
 xl0 vdd 0 bl0 vrefp vcm vrefn 0 0 lsb_driver size=1
 
+* OTHER SIDE
+* The comparator's other input is a TOP of its own, reset with this one and held by an array whose plates
+* stay at VCM.
+xreset_other top_other topl_other vcm toprst 0 top_reset
+xdac_other top_other topl_other vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cdac
+xw_top_other top_other 0 cparasitic c=5f
+
+* COMPARATOR
+* CLKC runs through every frame, strobing as CLK falls, with the core's buffer and wire.
+vclk clk 0 pulse(0 {vdd} 20n 100p 100p 15.525n 31.25n)
+xclkgate clkcq clk vdd_buffers 0 sg13g2_inv_1
+xbuf_clkc clkc clkcq vdd_buffers 0 sg13g2_buf_2
+xw_clkc clkc 0 cparasitic c=5f
+xbias vdd_comparator 0 vbias bias
+xw_vbias vbias 0 cparasitic c=5f
+xcmp vdd_comparator 0 top_other top clkc outp outn vbias comparator
+xloadp loadp outp vdd_buffers 0 sg13g2_buf_1
+xloadn loadn outn vdd_buffers 0 sg13g2_buf_1
+xw_outp outp 0 cparasitic c=5f
+xw_outn outn 0 cparasitic c=5f
+
 .control
 tran 0.2n 520n
+
+* TOP as the comparator sees it, against the other input. Each settling window
+* ends 0.1 ns before the strobe that follows the move, and its final value is
+* read there, because a strobe kicks both floating TOP nodes and the DAC's
+* settling is judged on what the comparator decides.
+let topdiff = v(top) - v(top_other)
 
 * STEP SIZES
 * One output LSB at TOP is a 256th of the MSB16 step. One raw LSB is the step
 * of one LSB-array code referred to TOP, a 16th of the LSB16 step.
-meas tran a_before_msb find v(top) at=207n
-meas tran a_before_lsb find v(top) at=238.5n
-meas tran a_end find v(top) at=269.5n
-meas tran b_before_msb find v(top) at=457n
-meas tran b_before_lsb find v(top) at=488.5n
-meas tran b_end find v(top) at=519.5n
+meas tran a_before_msb find topdiff at=207n
+meas tran a_before_lsb find topdiff at=238.5n
+meas tran a_end find topdiff at=269.5n
+meas tran b_before_msb find topdiff at=457n
+meas tran b_before_lsb find topdiff at=488.5n
+meas tran b_end find topdiff at=519.5n
 let a_lsb = abs(a_before_lsb - a_before_msb) / 256
 let a_raw_lsb = abs(a_end - a_before_lsb) / 16
 let b_lsb = abs(b_before_lsb - b_before_msb) / 256
 let b_raw_lsb = abs(b_end - b_before_lsb) / 16
 
 * MOVE TO VCM
-* Settled from the last time TOP leaves its final value by more than 1 LSB.
-let a_vcm_error = abs(v(top) - a_before_msb) - a_lsb
-let b_vcm_error = abs(v(top) - b_before_msb) - b_lsb
-meas tran a_vcm_settled when a_vcm_error=0 fall=last from=176.3n to=207n
-meas tran b_vcm_settled when b_vcm_error=0 fall=last from=426.3n to=457n
+* Settled from the last time TOP leaves its value at the strobe by more than 1 LSB.
+meas tran a_vcm_final find topdiff at=191.775n
+meas tran b_vcm_final find topdiff at=441.775n
+let a_vcm_error = abs(topdiff - a_vcm_final) - a_lsb
+let b_vcm_error = abs(topdiff - b_vcm_final) - b_lsb
+meas tran a_vcm_settled when a_vcm_error=0 fall=last from=176.3n to=191.775n
+meas tran b_vcm_settled when b_vcm_error=0 fall=last from=426.3n to=441.775n
 let vcm_settle_ns = 1e9 * (a_vcm_settled - 176.3n)
 if b_vcm_settled - 426.3n > a_vcm_settled - 176.3n
   let vcm_settle_ns = 1e9 * (b_vcm_settled - 426.3n)
 end
 
 * REFERENCE STEP
-let a_ref_error = abs(v(top) - a_before_lsb) - a_raw_lsb / 4
-let b_ref_error = abs(v(top) - b_before_lsb) - b_raw_lsb / 4
-meas tran a_ref_settled when a_ref_error=0 fall=last from=207.55n to=238.5n
-meas tran b_ref_settled when b_ref_error=0 fall=last from=457.55n to=488.5n
+meas tran a_ref_final find topdiff at=223.025n
+meas tran b_ref_final find topdiff at=473.025n
+let a_ref_error = abs(topdiff - a_ref_final) - a_raw_lsb / 4
+let b_ref_error = abs(topdiff - b_ref_final) - b_raw_lsb / 4
+meas tran a_ref_settled when a_ref_error=0 fall=last from=207.55n to=223.025n
+meas tran b_ref_settled when b_ref_error=0 fall=last from=457.55n to=473.025n
 let ref_settle_ns = 1e9 * (a_ref_settled - 207.55n)
 if b_ref_settled - 457.55n > a_ref_settled - 207.55n
   let ref_settle_ns = 1e9 * (b_ref_settled - 457.55n)
 end
 
-* Drift over the last 5 ns before each final value, in raw LSB
-meas tran a_early find v(top) at=233.5n
-meas tran b_early find v(top) at=483.5n
-let ref_drift_lsb = abs(a_before_lsb - a_early) / a_raw_lsb
-if abs(b_before_lsb - b_early) / b_raw_lsb > ref_drift_lsb
-  let ref_drift_lsb = abs(b_before_lsb - b_early) / b_raw_lsb
+* Drift over the last 5 ns before each strobe, in raw LSB
+meas tran a_early find topdiff at=218.025n
+meas tran b_early find topdiff at=468.025n
+let ref_drift_lsb = abs(a_ref_final - a_early) / a_raw_lsb
+if abs(b_ref_final - b_early) / b_raw_lsb > ref_drift_lsb
+  let ref_drift_lsb = abs(b_ref_final - b_early) / b_raw_lsb
 end
 
 * BREAK BEFORE MAKE

@@ -87,9 +87,9 @@ xload_offset0 OFFSET_OUT_0 0 cparasitic c=10f
 * gives the same timepoints and iterations as the default solver, faster.
 .option xtrtol=7 klu
 .control
-save v(INP) v(INN) v(DOUT_VALID) v(DOUT_9) v(DOUT_8) v(DOUT_7) v(DOUT_6) v(DOUT_5) v(DOUT_4) v(DOUT_3) v(DOUT_2) v(DOUT_1) v(DOUT_0) v(xcore.TOPRST) v(xcore.SAMPLE) i(vdd) v(CAL_DONE) v(ALPHA_OUT_10) v(ALPHA_OUT_9) v(ALPHA_OUT_8) v(ALPHA_OUT_7) v(ALPHA_OUT_6) v(ALPHA_OUT_5) v(ALPHA_OUT_4) v(ALPHA_OUT_3) v(ALPHA_OUT_2) v(ALPHA_OUT_1) v(ALPHA_OUT_0) v(OFFSET_OUT_5) v(OFFSET_OUT_4) v(OFFSET_OUT_3) v(OFFSET_OUT_2) v(OFFSET_OUT_1) v(OFFSET_OUT_0) v(xcore.TOPP) v(xcore.TOPN)
+save v(INP) v(INN) v(DOUT_VALID) v(DOUT_9) v(DOUT_8) v(DOUT_7) v(DOUT_6) v(DOUT_5) v(DOUT_4) v(DOUT_3) v(DOUT_2) v(DOUT_1) v(DOUT_0) v(xcore.TOPRST) v(xcore.SAMPLE) i(vdd) v(CAL_DONE) v(ALPHA_OUT_10) v(ALPHA_OUT_9) v(ALPHA_OUT_8) v(ALPHA_OUT_7) v(ALPHA_OUT_6) v(ALPHA_OUT_5) v(ALPHA_OUT_4) v(ALPHA_OUT_3) v(ALPHA_OUT_2) v(ALPHA_OUT_1) v(ALPHA_OUT_0) v(OFFSET_OUT_5) v(OFFSET_OUT_4) v(OFFSET_OUT_3) v(OFFSET_OUT_2) v(OFFSET_OUT_1) v(OFFSET_OUT_0) v(xcore.TOPP) v(xcore.TOPN) v(xcore.xcmp.eq)
 run
 rusage all
-wrdata whole.txt v(INP) v(INN) v(DOUT_VALID) v(DOUT_9) v(DOUT_8) v(DOUT_7) v(DOUT_6) v(DOUT_5) v(DOUT_4) v(DOUT_3) v(DOUT_2) v(DOUT_1) v(DOUT_0) v(xcore.TOPRST) v(xcore.SAMPLE) i(vdd) v(CAL_DONE) v(ALPHA_OUT_10) v(ALPHA_OUT_9) v(ALPHA_OUT_8) v(ALPHA_OUT_7) v(ALPHA_OUT_6) v(ALPHA_OUT_5) v(ALPHA_OUT_4) v(ALPHA_OUT_3) v(ALPHA_OUT_2) v(ALPHA_OUT_1) v(ALPHA_OUT_0) v(OFFSET_OUT_5) v(OFFSET_OUT_4) v(OFFSET_OUT_3) v(OFFSET_OUT_2) v(OFFSET_OUT_1) v(OFFSET_OUT_0) v(xcore.TOPP) v(xcore.TOPN)
+wrdata whole.txt v(INP) v(INN) v(DOUT_VALID) v(DOUT_9) v(DOUT_8) v(DOUT_7) v(DOUT_6) v(DOUT_5) v(DOUT_4) v(DOUT_3) v(DOUT_2) v(DOUT_1) v(DOUT_0) v(xcore.TOPRST) v(xcore.SAMPLE) i(vdd) v(CAL_DONE) v(ALPHA_OUT_10) v(ALPHA_OUT_9) v(ALPHA_OUT_8) v(ALPHA_OUT_7) v(ALPHA_OUT_6) v(ALPHA_OUT_5) v(ALPHA_OUT_4) v(ALPHA_OUT_3) v(ALPHA_OUT_2) v(ALPHA_OUT_1) v(ALPHA_OUT_0) v(OFFSET_OUT_5) v(OFFSET_OUT_4) v(OFFSET_OUT_3) v(OFFSET_OUT_2) v(OFFSET_OUT_1) v(OFFSET_OUT_0) v(xcore.TOPP) v(xcore.TOPN) v(xcore.xcmp.eq)
 .endc
 .end

@@ -21,7 +21,7 @@ DOUT_BITS = [f"dout{k}" for k in range(9, -1, -1)]
 ALPHA_BITS = [f"alpha{k}" for k in range(10, -1, -1)]
 OFFSET_BITS = [f"offset{k}" for k in range(5, -1, -1)]
 SIGNALS = (["inp", "inn", "valid"] + DOUT_BITS + ["toprst", "sample", "idd", "cal_done"] + ALPHA_BITS + OFFSET_BITS
-           + ["topp", "topn"])
+           + ["topp", "topn", "eq"])
 
 # A calibration frame reads TOP before its step at 6.0, after it, after each
 # LSB-array move by s5 to s9 and after the termination's move by s10.
@@ -152,6 +152,29 @@ def frame_residues(times, columns, start):
         when = start + (cycle + 0.5) * CYCLE - STROBE_LEAD
         residues.append(waves.at(times, columns["topn"], when) - waves.at(times, columns["topp"], when))
     return residues
+
+
+def top_after_equaliser(times, columns, starts, threshold):
+    """Largest move of V(TOPP) - V(TOPN) from the equaliser's release to the strobe read, over the calibration frames.
+
+    The first strobe of a frame has no release before it, since CLKC starts
+    with that strobe."""
+    if not starts:
+        raise ValueError("no calibration frame to read")
+    falls = waves.crossings(times, columns["eq"], threshold, rising=False)
+    worst = 0.0
+    for start in starts:
+        for cycle in CAL_STROBES[1:]:
+            read = start + (cycle + 0.5) * CYCLE - STROBE_LEAD
+            released = [t for t in falls if start + cycle * CYCLE < t < read]
+            if not released:
+                raise ValueError(f"no equaliser release before the strobe at {read + STROBE_LEAD}")
+
+            def top(when):
+                return waves.at(times, columns["topp"], when) - waves.at(times, columns["topn"], when)
+
+            worst = max(worst, abs(top(read) - top(released[-1])))
+    return worst
 
 
 def residue_step(residues):
@@ -308,6 +331,8 @@ def main(argv=None):
         print(f"circuit_w = {own['w']:.4f}")
         print(f"calibration_error_codes = {abs(measured_w - own['w']):.4f}")
         print(f"model_step_codes = {abs(loaded[0]['w'] - own['w']):.4f}")
+        moved = top_after_equaliser(*result["data"], held["starts"], vdd / 2)
+        print(f"top_after_equaliser_uv = {moved * 1e6:.2f}")
         model_pass(work, loaded, result)
         circuit_ramp(work, loaded, held)
     return 0

@@ -33,7 +33,7 @@ def record(tmp_path, kinds, words, inputs, idd, done_frame=None, alpha=1229, off
         values += [level(toprst), level(sample), -idd, level(done)]
         values += [level(done and (alpha >> k) & 1) for k in range(10, -1, -1)]
         values += [level(done and ((offset % 64) >> k) & 1) for k in range(5, -1, -1)]
-        values += [0.4, 0.4]
+        values += [0.4, 0.4, 0.0]
         rows.append(" ".join(f"{t:.9e} {v:.6f}" for v in values))
     path = tmp_path / "whole.txt"
     path.write_text("\n".join(rows) + "\n")
@@ -152,3 +152,42 @@ def test_frame_start_rounds_to_the_grid():
     assert whole.frame_start(start + 4.5 * whole.CYCLE + 0.3e-9) == pytest.approx(start)
     with pytest.raises(ValueError):
         whole.frame_start(whole.FIRST_FRAME - whole.FRAME)
+
+
+def equaliser_record(moves):
+    """Calibration frames whose TOP difference moves by moves[k] between the equaliser's fall and the strobe
+    read at 9.5 of frame k, and stays still at every other strobe; no pulse before the frame's first strobe."""
+    cycle, frame = whole.CYCLE, whole.FRAME
+    starts = [whole.FIRST_FRAME + k * frame for k in range(len(moves))]
+    times, difference, eq = [0.0], [0.0], [0.0]
+    for start, move in zip(starts, moves):
+        for index in whole.CAL_STROBES[1:]:
+            edge = start + index * cycle
+            late = move if index == 9 else 0.0
+            times += [edge + 0.2e-9, edge + 0.3e-9, edge + 1.5e-9, edge + 1.6e-9, edge + 10e-9, edge + 20e-9]
+            difference += [0.0, 0.0, 0.0, 0.0, late, late]
+            eq += [0.0, VDD, VDD, 0.0, 0.0, 0.0]
+    columns = {"topp": [0.4 + value / 2 for value in difference], "topn": [0.4 - value / 2 for value in difference],
+               "eq": eq}
+    return times, columns, starts
+
+
+def test_top_after_equaliser_reads_the_move_after_the_release():
+    times, columns, starts = equaliser_record([30e-6])
+    assert whole.top_after_equaliser(times, columns, starts, VDD / 2) == pytest.approx(30e-6, rel=1e-6)
+
+
+def test_top_after_equaliser_takes_the_worst_frame_in_either_order():
+    for moves in ([-12e-6, 40e-6], [40e-6, -12e-6]):
+        times, columns, starts = equaliser_record(moves)
+        assert whole.top_after_equaliser(times, columns, starts, VDD / 2) == pytest.approx(40e-6, rel=1e-6)
+
+
+def test_top_after_equaliser_needs_the_equaliser():
+    times, columns, starts = equaliser_record([30e-6])
+    with pytest.raises(ValueError):
+        whole.top_after_equaliser(times, {**columns, "eq": [0.0] * len(times)}, starts, VDD / 2)
+    with pytest.raises(KeyError):
+        whole.top_after_equaliser(times, {key: columns[key] for key in ("topp", "topn")}, starts, VDD / 2)
+    with pytest.raises(ValueError):
+        whole.top_after_equaliser(times, columns, [], VDD / 2)
