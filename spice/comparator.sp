@@ -34,9 +34,9 @@ XCclkb clkb VSS cparasitic c=3f ; estimated wire load
 * slow_cold, which leaves 44 uV of the last decision at the next strobe. A pulse after each fall of CLKC,
 * which is when the DAC moves, shorts them while TOP settles. The pulse is CLKC low while a slow copy of it
 * is still high, and it never overlaps a strobe.
-XDELP clkd_b CLKC VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak pull-up sets the pulse, about 1 to 3 ns
+XDELP clkd_b CLKC VDD VDD sg13_lv_pmos w=0.3u l=1u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; weak pull-up sets the pulse, 0.99 ns at fast_hot -40 C to 2.23 ns at slow_cold 105 C
 XDELN clkd_b CLKC VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; fast reset, ready long before the next fall
-XDELC VSS clkd_b VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate capacitor, about 15 fF
+XDELC VSS clkd_b VSS VSS sg13_lv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; gate capacitor, 15 fF (slow_cold) to 20 fF (fast_hot) over its rise
 XEQP1 eq_mid CLKC VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; NOR of CLKC and the slow copy
 XEQP2 eq clkd_b eq_mid VDD sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XEQN1 eq CLKC VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u

@@ -94,11 +94,66 @@ before the fix (562 s, 30629 timepoints, 99508 iterations). The whole
 converter's decisions near 140 uV are set by its tolerances, not by the
 comparator.
 
+Equaliser pulse over temperature
+--------------------------------
+
+The pulse (eq above VDD/2) is printed as ``eq_pulse_ns`` by ``floating_top``,
+after the rising CLK edge of its kickback runs, with CLKC through the core's
+buf_2 and 5 fF of wire. ``signoff sim signoff/mbascal.toml floating_top -j 2
+--out build/sim/float_final`` (2026-12-24, uncommitted tree on top of
+8f1cd93, schematic comparator):
+
+==========  ========  ========  ========
+Corner      -40 C     27 C      105 C
+==========  ========  ========  ========
+tt          1.20 ns   1.43 ns   1.71 ns
+slow_cold   1.70 ns   1.95 ns   2.23 ns
+fast_hot    0.99 ns   1.19 ns   1.44 ns
+==========  ========  ========  ========
+
+The same runs print ``delay_cap_ff``, the charge that XDELC takes over the
+rise of clkd_b divided by the swing: 15.0 to 15.4 fF at slow_cold, 17.3 to
+17.8 fF at tt and 19.3 to 19.9 fF at fast_hot. Its gate capacitance is about
+3 fF with clkd_b low and 22 fF with it high (slow_cold, 27 C, operating
+point).
+
+Memory on a floating top plate
+------------------------------
+
+``floating_top`` feeds each TOP only through its array (the drawn ``cdac``,
+extracted), after its own top reset, with the real drivers moved through the
+kit's buffers at rising CLK edges and the comparator strobing as CLKC rises.
+The MSB array moves as one group for a full-scale previous input (0.64 V at
+the comparator), LSB16 and LSB1 give the 16-code and one-code inputs, and
+the trial residue comes from the P side's termination unit, moved from VCM
+to a bench source (1.05 uV at TOP per mV). The deck defines both figures in
+its comments. Each run took 190 to 240 CPU seconds.
+
+==========  ======  ==============  ==============  ==============  ==============
+Corner      Temp    kickback (LSB)  one code (uV)   16 codes (uV)   full scale (uV)
+==========  ======  ==============  ==============  ==============  ==============
+tt          -40 C   0.0004          0.0             0.0             -3.3
+tt          27 C    0.0004          0.0             +0.5            -7.5
+tt          105 C   0.0003          -0.5            -0.5            -18.3
+slow_cold   -40 C   0.0005          +0.5            -0.5            -0.5
+slow_cold   27 C    0.0005          +0.5            0.0             -1.4
+slow_cold   105 C   0.0004          +0.5            +0.5            -4.2
+fast_hot    -40 C   0.0003          -0.5            +0.9            -12.2
+fast_hot    27 C    0.0002          +0.5            -0.5            -25.8
+fast_hot    105 C   0.0002          -0.5            +1.4            above -59
+==========  ======  ==============  ==============  ==============  ==============
+
+Every kickback is below 0.001 LSB (under 0.8 uV that follows the decision).
+The memory after a one-code and a 16-code input is within about the
+search's resolution (0.94 uV). After full scale it has the opposite sign,
+grows at the fast corner and with temperature, and misses the 25 uV row at
+fast_hot (design note "Memory after full scale on a floating TOP").
+
 What is left
 ------------
 
 - The whole converter's calibrating run now sets reltol 1e-4, which took
   it from about 580 s to 790 to 850 s of CPU a corner (design note
   "Calibration: the quarter read").
-- The memory is read with TOP driven through 500 ohm. On a floating TOP,
-  fed only through the array, it is not measured yet.
+- The opposite-sign memory after a full-scale input on a floating TOP
+  misses its row at fast_hot, and its cause is not found yet.
