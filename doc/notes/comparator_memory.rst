@@ -127,7 +127,9 @@ The MSB array moves as one group for a full-scale previous input (0.64 V at
 the comparator), LSB16 and LSB1 give the 16-code and one-code inputs, and
 the trial residue comes from the P side's termination unit, moved from VCM
 to a bench source (1.05 uV at TOP per mV). The deck defines both figures in
-its comments. Each run took 190 to 240 CPU seconds.
+its comments. Each run took 193 to 238 CPU seconds with the +-30 uV search
+of these runs. The committed deck searches +-60 uV in 7 steps and was run
+only at fast_hot, 105 C (214 CPU seconds).
 
 ==========  ======  ==============  ==============  ==============  ==============
 Corner      Temp    kickback (LSB)  one code (uV)   16 codes (uV)   full scale (uV)
