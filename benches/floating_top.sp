@@ -193,15 +193,15 @@ echo "eq_pulse_ns = $eqv"
 echo "delay_cap_ff = $delaycapv"
 
 * TRIP POINTS
-* Each search bisects +-60 uV in x in 7 steps, to 0.94 uV, with the trial source set through the measured weight.
+* Each search bisects +-120 uV in x in 8 steps, to 0.94 uV, with the trial source set through the measured weight.
 * reltol 1e-4 keeps the regeneration from being taken in a few steps (tool notes).
 alterparam kick = 0
 set worst = 0
 foreach size 1 16 32
   foreach sign 1 -1
-    set low = -60e-6
-    set high = 60e-6
-    repeat 7
+    set low = -120e-6
+    set high = 120e-6
+    repeat 8
       let middle = ($low + $high)/2
       set middlev = "$&middle"
       let source = middle/$weightv
@@ -226,7 +226,7 @@ foreach size 1 16 32
       destroy all
     end
     let trip = ($low + $high)/2
-    if abs(trip) gt 59e-6
+    if abs(trip) gt 119e-6
       set found = 0
     end
     if $sign = 1
@@ -262,7 +262,7 @@ foreach size 1 16 32
 end
 
 if $found = 0
-  echo "floating_top: a decision was wrong or a trip point lies outside +-60 uV, no figure"
+  echo "floating_top: a decision was wrong or a trip point lies outside +-120 uV, no figure"
 else
   echo "memory_floating_uv = $worst"
 end
