@@ -28,6 +28,13 @@ Operating conditions
    * - Input
      - INP and INN each 0 to 0.8 V about a 0.4 V common mode, so full scale
        is ±0.8 V differential and 1 LSB is 1.5625 mV
+   * - Input common mode
+     - 0.37 V or above. TOP's common mode moves against the input's by 0.88
+       of its change, and below 0.37 V at the pins the preamp tail keeps
+       less than 50 mV above its saturation voltage at slow_cold. Every
+       figure below is simulated at 0.40 V; a higher common mode lowers
+       TOP's and adds tail margin, but the comparator's other figures were
+       not simulated there
    * - Clock CLK
      - 32 MHz, 16 cycles a conversion (2 MS/s)
 
@@ -161,7 +168,8 @@ Results
 -------
 
 Every figure below comes from the clean-clone run of ``.ci/run`` on tree
-398ce5a (2026-12-24, ``signoff run signoff/mbascal.toml``, SIGNOFF PASS). The source says whether the
+4c22674 (2026-12-24, ``signoff run signoff/mbascal.toml``, SIGNOFF OPEN with
+two of the project's own rows unmet, below). The source says whether the
 figure comes from the real-number model, from transistors with the
 extracted array (every other block schematic, with estimated wire loads) or
 from the schematic alone. The corners are tt (tt, 1.2 V, 27 C), slow_cold
@@ -201,12 +209,12 @@ passives).
      - 1.0 LSB
      - 1.0 LSB
      - model, ``model``
-   * - Alpha of the model's noiseless calibration, lowest of nominal and
-       ±8 mV offset (own row ``lsb_weight``)
+   * - 32 / w of the model's weights, the extracted array as the core
+       loads it (own row ``lsb_weight``)
      - at least 1.0
-     - 1.1963
-     - 1.1963
-     - 1.1855
+     - 1.1931
+     - 1.1942
+     - 1.1917
      - model, ``model``
    * - Alpha found by the model's calibration with noise
      - printed
@@ -246,7 +254,7 @@ passives).
      - extracted array, ``whole_tt``
    * - Supply current at 2 MS/s, references excluded
      - at most 400 uA
-     - 127.9 uA
+     - 127.7 uA
      -
      -
      - extracted array, ``whole_tt``
@@ -272,10 +280,90 @@ passives).
 The noise figures are those that the model bench read from
 ``comparator_noise`` at each corner. On transistors the calibration found
 w = 26.749 at every corner (alpha 1.1963, P = 0), against the circuit's own
-step of 26.822, 26.796 and 26.852 read from the residues at the
-calibration strobes. The model's ramp at that alpha and P has a DNL of
+w of 26.839, 26.812 and 26.868 (LSB16's weight of 16.016 to 16.017 codes
+plus the step) read from the residues at the calibration strobes. The model's ramp at that alpha and P has a DNL of
 0.437 LSB and no missing code at every corner. The comparator keeps at most
-4.4 uV of its last decision (slow_cold, -40 C, after a full-scale input).
+4.4 uV of its last decision (slow_cold, -40 C, after a full-scale input)
+with TOP driven through 500 ohm.
+
+Front end on its real loads
+---------------------------
+
+These benches load the comparator and the sampling front end as the core
+does: the comparator with its bias on two floating top plates fed only
+through the extracted arrays and the real drivers (``floating_top``), the
+comparator and a second array on TOP in ``dac_settle`` and ``sample_ron``,
+and both bootstraps, sample switches, arrays and top resets sampling a
+moving input through 25 ohm a side (``front_end``). Each figure is the worst
+over -40, 27 and 105 C where the bench runs at three temperatures, from the
+same clean-clone run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source, bench
+   * - Kickback, charge a decision leaves on a floating TOP
+     - at most 0.1 LSB
+     - 0.0004 LSB
+     - 0.0005 LSB
+     - 0.0003 LSB
+     - extracted array, ``floating_top``
+   * - Memory on a floating TOP, after one, 16 and full-scale codes
+     - at most 25 uV
+     - 18.3 uV
+     - 4.2 uV
+     - 63.3 uV (unmet)
+     - extracted array, ``floating_top``
+   * - Preamp tail margin at 0.45 V common mode
+     - at least 50 mV
+     - 182.4 mV
+     - 27.1 mV (unmet)
+     - 338.7 mV
+     - schematic, ``comparator_noise``
+   * - THD of the held charge, -1 dBFS at 937.5 kHz, 32 frames
+     - at most -66 dBc
+     - -113.5 dBc
+     - -104.5 dBc
+     - -116.3 dBc
+     - extracted array, ``front_end``
+   * - Sample switch gate oxide (gate to channel while on)
+     - at most 1.65 V
+     - 1.31 V
+     - 1.31 V
+     - 1.34 V
+     - schematic, ``sample_ron``
+   * - VG's boost, SAMPLE rising in 0.15 ns against 0.42 ns
+     - at most 5 mV
+     - 0.35 mV
+     - 1.76 mV
+     - 0.04 mV
+     - schematic, ``sample_ron``
+   * - TOP after an MSB16 step, to a quarter raw LSB
+     - at most 12 ns
+     - 5.49 ns
+     - 9.75 ns
+     - 3.77 ns
+     - extracted array, ``dac_settle``
+   * - TOP after the move to VCM, to 1 LSB
+     - at most 12 ns
+     - 11.44 ns
+     - 7.83 ns
+     - 7.57 ns
+     - extracted array, ``dac_settle``
+
+The memory on a floating TOP misses only after a full-scale residue at
+fast_hot (25.8 uV at 27 C, 63.3 uV at 105 C). The low top plate then sits
+about 0.05 V above VSS, and the input pair's gate tunnelling current and,
+at 105 C, the top reset's leakage discharge it. In a conversion this is
+about 0.02 LSB, and the calibration's residues stay within about 10 mV of
+VCM, where neither current matters. The tail margin holds 50 mV at
+slow_cold only up to about 0.425 V at TOP, which is why the input common
+mode must be 0.37 V or above. Both are listed in ``signoff/pending``.
 
 The logic was checked by the self-checking testbench around the model
 (bench ``logic``, no failures at Cp of 0 and 6.4 Cu and over w from 24 to
@@ -289,12 +377,13 @@ loaded as in the core), has w of 26.821, 26.795 and 26.853 at tt,
 slow_cold and fast_hot, and a DNL of 0.422 LSB after any calibration within
 ±0.3 code of w.
 
-Records outside CI, whose files name their runs (tree fdc332e, before the
-comparator's equaliser): the model's calibration error over 200 noise seeds,
-0.24 to 0.28 code at the 99.7th percentile (``doc/records/model_cal.rst``),
-the model's DNL over the TOPL parasitic at the calibration's own error range
-(``doc/records/model_cp.rst``), and its Monte Carlo of the kit's MIM
-mismatch over 200 seeds (``doc/records/model_mc.rst``), whose DNL yield is
+Records outside CI, whose files name their runs: the model's calibration
+error over 200 noise seeds, 0.21 to 0.26 code at the 99.7th percentile
+(``doc/records/model_cal.rst``, tree 7328196, with the comparator's
+equaliser), the model's DNL over the TOPL parasitic at the calibration's own
+error range, where four of 15 cases miss 0.7 LSB (``doc/records/model_cp.rst``,
+tree 7328196), and its Monte Carlo of the kit's MIM mismatch over 200 seeds
+(``doc/records/model_mc.rst``, tree fdc332e, before the equaliser), whose DNL yield is
 87.5% against 0.7 LSB (95.5% for an ideal bridge) and SNDR yield 100%
 against 56 dB, because the MSB array's mismatch is not calibrated. On transistors, ``whole`` on a comparator
 mismatch sample with 3.7 mV of offset calibrated to P = +4 and converted every
@@ -316,10 +405,10 @@ Area
      - 23297 um2 core, 37731 um2 with the flow's margins
      - placed and routed, bench ``flow``
    * - Bootstraps, drivers, comparator, bias, top resets and buffers
-     - about 6300 um2
+     - about 6500 um2
      - estimated, not drawn: two 14 x 14 um bootstrap capacitors with
        their plate margins (460 um2), the comparator's poly resistors
-       (about 600 um2), and 791 transistors and the 25 kit buffers' 250 at
+       (about 600 um2), and 836 transistors and the 25 kit buffers' 250 at
        about 5 um2 each with their wiring
    * - Macro
      - about 0.039 mm2 without the flow's margins

@@ -369,7 +369,14 @@ said so.
        mid-size and a full-scale previous input, at every corner and
        temperature. ``whole`` prints TOP's differential movement after
        the equaliser's release.
-     - The floating-top-plate bench with its rows ``kickback`` and
+     - Bench ``floating_top`` with its rows ``kickback`` and
        ``memory_floating`` at every corner and at -40, 27 and 105 C, and
-       the figure that ``whole`` prints on TOP after the release (built on
-       a parallel branch, figures in its design note).
+       ``top_after_equaliser_uv`` printed by ``whole``. The kickback is at
+       most 0.0005 LSB. The memory after one and 16 codes is within 1.5 uV,
+       but after a full-scale input it misses at fast_hot (25.8 uV at 27 C,
+       63.3 uV at 105 C), from the input pair's gate current and the top
+       reset's leakage at 105 C; three attempts are in the design note
+       "Memory after full scale on a floating TOP", and the row is in
+       ``signoff/pending``. In the clean-clone run of tree 4c22674
+       ``whole`` read 722, 1696 and 80 uV of TOP movement after the
+       release (tt, slow_cold, fast_hot).

@@ -128,8 +128,10 @@ the comparator), LSB16 and LSB1 give the 16-code and one-code inputs, and
 the trial residue comes from the P side's termination unit, moved from VCM
 to a bench source (1.05 uV at TOP per mV). The deck defines both figures in
 its comments. Each run took 193 to 238 CPU seconds with the +-30 uV search
-of these runs. The committed deck searches +-60 uV in 7 steps and was run
-only at fast_hot, 105 C (214 CPU seconds).
+of these runs. The committed deck searches +-120 uV in 8 steps, and its run
+at fast_hot, 105 C (``--corner fast_hot --at temp=105 --out
+build/sim/float_ff105``, tree b80f189 with that search) printed -63.3 uV
+after full scale in 271 s, which the table gives for that point.
 
 ==========  ======  ==============  ==============  ==============  ==============
 Corner      Temp    kickback (LSB)  one code (uV)   16 codes (uV)   full scale (uV)
@@ -142,7 +144,7 @@ slow_cold   27 C    0.0005          +0.5            0.0             -1.4
 slow_cold   105 C   0.0004          +0.5            +0.5            -4.2
 fast_hot    -40 C   0.0003          -0.5            +0.9            -12.2
 fast_hot    27 C    0.0002          +0.5            -0.5            -25.8
-fast_hot    105 C   0.0002          -0.5            +1.4            above -59
+fast_hot    105 C   0.0002          -0.5            +1.4            -63.3
 ==========  ======  ==============  ==============  ==============  ==============
 
 Every kickback is below 0.001 LSB (under 0.8 uV that follows the decision).
@@ -158,4 +160,6 @@ What is left
   it from about 580 s to 790 to 850 s of CPU a corner (design note
   "Calibration: the quarter read").
 - The opposite-sign memory after a full-scale input on a floating TOP
-  misses its row at fast_hot, and its cause is not found yet.
+  misses its row at fast_hot. The input pair's gate current and, at 105 C,
+  the top reset's leakage discharge the low TOP node while it holds the
+  residue (design note "Memory after full scale on a floating TOP").

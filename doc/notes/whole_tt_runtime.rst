@@ -61,3 +61,26 @@ array extracted, the clean-clone run of ``.ci/run`` on 2026-12-24 took
 for each corner of ``whole`` (14349 to 14543 timepoints, 49139 to 52656
 iterations). The whole of ``.ci/run`` took 1030 s on 8 cores. That run was
 made on the tree just before this paragraph was added.
+
+After the front-end repairs
+---------------------------
+
+The bootstrap's gated start adds four transistors a side (836 analog
+transistors; the sequencer keeps 619 cells and 5506 transistors), and
+``whole`` saves the equaliser's node as well. The clean-clone run of
+``.ci/run`` on tree 4c22674 (2026-12-24, 8 cores, empty HOME) took 2121 s
+with the new ``floating_top`` and ``front_end`` benches beside the rest:
+
+==============  ========  ==========  ==========
+Run             CPU       Timepoints  Iterations
+==============  ========  ==========  ==========
+whole_tt        1394 s    6224        29561
+whole tt        1128 s    56827       192952
+whole slow_cold 1134 s    57184       198414
+whole fast_hot  1048 s    55660       187328
+==============  ========  ==========  ==========
+
+``whole`` is within its 20 minutes a corner, and ``whole_tt`` stays over
+its 20 CPU minutes, as before. Each of the nine ``floating_top`` runs took
+265 to 337 s and each ``front_end`` run 385 to 471 s in that run, with all
+eight cores busy.

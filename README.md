@@ -23,8 +23,10 @@ before the word is rounded to 10 bits.
 ## Results
 
 The figures below come from the clean-clone run of `.ci/run` on tree
-398ce5a (2026-12-24, `signoff run signoff/mbascal.toml`, SIGNOFF PASS on
-both configurations). Both sides' bridge arrays are the drawn `cdac` cell,
+4c22674 (2026-12-24, `signoff run signoff/mbascal.toml`). It gave SIGNOFF
+PASS on `cdac` and SIGNOFF OPEN on `mbascal`, where every row of the
+specification is met and two of the project's own rows miss (see "What is
+open"). Both sides' bridge arrays are the drawn `cdac` cell,
 extracted (capacitance only), and every other block is schematic with
 estimated wire loads. The model rows come from the real-number model with
 the extracted array's weights and the comparator's offset and noise rerun
@@ -44,7 +46,7 @@ plots.
 | function: code error, eight DC inputs, after calibration | at most 2 LSB | 1 LSB | tt | extracted array, bench `whole` |
 | agreement: model against transistors, same eight inputs | at most 1 LSB | 0 LSB | every corner | extracted array and model, bench `whole` |
 | function_tt: two DC inputs, sequencer as kit cells | at most 2 LSB | 0 LSB | tt | extracted array, bench `whole_tt` |
-| supply_current at 1.2 V and 2 MS/s | at most 400 uA | 127.9 uA | tt | extracted array, bench `whole_tt` |
+| supply_current at 1.2 V and 2 MS/s | at most 400 uA | 127.7 uA | tt | extracted array, bench `whole_tt` |
 | noise: comparator input-referred, from .noise | at most 400 uV rms | 207.1 uV | fast_hot, 105 C | schematic, bench `comparator_noise` |
 | offset: mean ± 3 sigma, 30 fixed-seed samples | within ±8 mV | -5.14 to +5.32 mV | tt | schematic, bench `comparator_offset` |
 | startup: bias to 5% of its current | at most 2 us | 0.064 us | slow_cold | schematic, bench `startup` |
@@ -57,28 +59,43 @@ plots.
 The stretch rows are printed: SNDR reaches 58.3 to 58.7 dB against 59 dB,
 and the comparator noise meets 250 uV. On transistors the calibration
 found w = 26.749 at every corner (ALPHA_OUT 1.1963, P = 0) against the
-circuit's own step of 26.796 to 26.852 read from the residues at the
-calibration strobes. The project's own rows, from the same run, are:
+circuit's own w of 26.812 to 26.868 (LSB16's weight, 16.016 to 16.017 codes,
+plus the step) read from the residues at the calibration strobes. The project's own rows, from the same run, are:
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| calibration_error: engine's w against the circuit's own step | at most 0.25 code | 0.103 code | fast_hot | extracted array, bench `whole` |
-| model_step: the model's w against the circuit's own step | at most 0.05 code | 0.0005 code | fast_hot | extracted array and model, bench `whole` |
+| calibration_error: engine's w against the circuit's own w (LSB16's weight plus the step) | at most 0.25 code | 0.119 code | fast_hot | extracted array, bench `whole` |
+| model_step: MSB1 of the model's weights against the circuit's own w | at most 0.05 code | 0.0042 code | fast_hot | extracted array and model, bench `whole` |
 | circuit_dnl: model ramp at the transistors' ALPHA_OUT and P | at most 0.7 LSB | 0.437 LSB | every corner | model, bench `whole` |
 | circuit_missing_codes: the same ramp | 0 | 0 | every corner | model, bench `whole` |
-| lsb_weight: alpha of the model's noiseless calibration, lowest of three offsets | at least 1.0 | 1.1855 | fast_hot | model, bench `model` |
+| lsb_weight: 32 / w of the model's weights, the extracted array as the core loads it | at least 1.0 | 1.1917 | fast_hot | extracted array, bench `model` |
 | comparator_memory: trip point kept from the last decision | at most 25 uV | 4.4 uV | slow_cold, -40 C, after full scale | schematic, bench `comparator_memory` |
+| kickback: charge a decision leaves on a floating TOP | at most 0.1 LSB | 0.0005 LSB | slow_cold, -40 C | extracted array, schematic comparator and drivers, bench `floating_top` |
+| memory_floating: trip point kept on a floating TOP, after one, 16 and full-scale codes | at most 25 uV | 63.3 uV, unmet (25.8 uV at 27 C) | fast_hot, 105 C, after full scale | extracted array, schematic comparator and drivers, bench `floating_top` |
 | tail_margin, 0.4 V common mode | at least 50 mV | 75.2 mV | slow_cold, 27 C | schematic, bench `comparator_noise` |
+| tail_margin_high, 0.45 V common mode | at least 50 mV | 27.1 mV, unmet | slow_cold, 27 C | schematic, bench `comparator_noise` |
 | preamp_gain | at least 10 | 11.73 | fast_hot, 105 C | schematic, bench `comparator_noise` |
 | decision_time, 0.1 LSB after full scale | at most 5 ns | 1.58 ns | slow_cold, -40 C | schematic, bench `comparator_noise` |
 | startup_held, startup_slow | at most 2 us | 0.064 us | slow_cold | schematic, bench `startup` |
-| reference_settling, MSB16 step | at most 12 ns | 2.73 ns | slow_cold | extracted array, schematic drivers, bench `dac_settle` |
-| vcm_settling | at most 12 ns | 5.20 ns | slow_cold | extracted array, schematic drivers, bench `dac_settle` |
-| sample_resistance, MSB16 path | at most 1000 ohm | 346 ohm | slow_cold | schematic, bench `sample_ron` |
-| bootstrap_stress | at most 1.65 V | 1.36 V | fast_hot | schematic, bench `sample_ron` |
+| reference_settling, MSB16 step, read on TOP's differential | at most 12 ns | 9.75 ns | slow_cold | extracted array, schematic drivers and comparator, bench `dac_settle` |
+| vcm_settling | at most 12 ns | 11.44 ns | tt | extracted array, schematic drivers and comparator, bench `dac_settle` |
+| sample_resistance, MSB16 path | at most 1000 ohm | 285 ohm | slow_cold | schematic, bench `sample_ron` |
+| bootstrap_stress | at most 1.65 V | 1.43 V | fast_hot | schematic, bench `sample_ron` |
+| sample_gate_oxide: gate to channel while on, gate to bulk while off | at most 1.65 V | 1.34 V | fast_hot | schematic, bench `sample_ron` |
+| sample_edge_boost: VG's boost, SAMPLE rising in 0.15 ns against 0.42 ns | at most 5 mV | 1.76 mV | slow_cold | schematic, bench `sample_ron` |
+| front_end_thd: held charge of a -1 dBFS 937.5 kHz sine, 32 frames | at most -66 dBc | -104.5 dBc | slow_cold | extracted array, schematic front end and comparator, bench `front_end` |
 
-The limit of bootstrap_stress is the thin-oxide rating of the SG13G2
-Process Specification, sections 2.1 to 2.3.
+The limit of bootstrap_stress and sample_gate_oxide is the thin-oxide rating
+of the SG13G2 Process Specification, sections 2.1 to 2.3, which gives it
+as gate to source. VG reaches 1.88 V above VSS at fast_hot, but only while
+the switch's channel is inverted and sits at the input, so the oxide then
+sees VG against the channel (design note "Bootstrap overstress").
+front_end_thd judges the held charge, which is what the search converts;
+read as the top plates' voltage the same samples give -56 to -63 dBc,
+because the comparator's input capacitance changes with the swing (design
+note "Sampling front end with a moving input"). In the calibration frames of `whole` TOP's
+differential still moves by 722, 1696 and 80 uV (tt, slow_cold, fast_hot)
+between the equaliser's release and the strobe.
 
 The drawn array's figures are from `signoff run signoff/cdac.toml` on
 2026-12-24, recorded at tree 64894e8, extracted layout, with the array loaded as in the core (the
@@ -130,14 +147,12 @@ through the kit's stock OpenROAD flow by `flow/run.py` (bench `flow`, 976
 cells on a 40194 um2 die). `whole` calibrates with CAL_EN high from zero
 state, and `whole_tt` runs with CAL_EN low and ALPHA_IN from the
 capacitances of the extracted array (`mbascal/netlist.py`). The analog
-blocks hold 828 transistors. In the last clean-clone run of `.ci/run` on
-2026-12-24 (tree 398ce5a, 8 cores, empty HOME), all of CI took 2482 s with
-SIGNOFF PASS on both configurations, while the 200-die Monte Carlo record
-ran beside it on six processes. In that run `whole` took 1470 to 1547 s of
-analysis a corner (55,400 to 57,100 timepoints) and `whole_tt` 1622 s
-(6216 timepoints); on a machine shared with fewer runs `whole` took 791 to
-846 s a corner and `whole_tt` 1231 s (design note "Calibration: the quarter
-read").
+blocks hold 836 transistors. In the last clean-clone run of `.ci/run` on
+2026-12-24 (tree 4c22674, 8 cores, empty HOME), all of CI took 2121 s. In
+that run `whole` took 1048 to 1134 s of analysis a corner (55,660 to 57,184
+timepoints, 187,328 to 198,414 iterations) and `whole_tt` 1394 s (6224
+timepoints, 29,561 iterations), with every core busy (design note "Run time
+of whole_tt").
 
 The real-number model (`model/mbascal_model.sv` around the same sequencer
 RTL, run by `mbascal/model.py`) takes its weights from the netlist that
@@ -151,7 +166,7 @@ around it (`benches/logic_tb.sv`).
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
 | VREFP, VCM, VREFN | reference | 0.8 V, 0.4 V, 0 V |
-| INP, INN | analog in | 0 to 0.8 V each, common mode 0.4 V, full scale ±0.8 V differential |
+| INP, INN | analog in | 0 to 0.8 V each, common mode 0.4 V (at least 0.37 V), full scale ±0.8 V differential |
 | CLK | in | 32 MHz, 16 cycles a conversion |
 | RST_N | in | asynchronous assert, synchronised release; the first frame starts at the second rising CLK edge after release |
 | CAL_EN | in | taken at the reset release: high calibrates, low takes ALPHA_IN and OFFSET_IN |
@@ -166,10 +181,12 @@ make          # synthesise the sequencer, draw the array, convert eight DC input
 make check    # unit tests, then signoff run on every configuration in signoff/
 ```
 
-In a fresh worktree `make` takes about nine minutes on one core (9 min 17 s
-and 557 CPU seconds, measured on 2026-12-24 at tree f37ff95), nearly all of
-it in `whole`. It prints the sequencer's cell and transistor counts from
-synthesis, then the figures of `whole` at tt (the calibration's alpha,
+In a fresh clone `make` took 18 min 33 s and 1111 CPU seconds (tree
+5dd1563, 2026-12-24, beside other simulations on the same machine), nearly
+all of it in `whole`. It prints the sequencer's cell and transistor counts
+from synthesis, says what `whole` simulates, and then once a minute how far
+its transient has got, from the simulated time that the co-simulated
+sequencer writes. At the end it prints the figures of `whole` at tt (the calibration's alpha,
 measured w and conversions, the code error and the model's agreement) and
 the rows alpha_conversions, alpha_step, function and agreement, each met or
 missed. It is a simulation of one corner, not a sign-off.
@@ -193,26 +210,43 @@ if set), and the IHP SG13G2 kit under `$PDK_ROOT`.
 ## What is open
 
 `signoff/pending` lists every row, part and check that is not met or not
-built, with its reason. Every row of the specification is measured and met
-except the stretch rows, which gate nothing. Three checks of our own are not
-met: the calibration engine adds 1960 transistors against its budget of
-1500 like for like (design notes "Calibration engine over its transistor
-budget" and "Calibration: the quarter read"), `whole_tt` is not shown within
-20 CPU minutes, and the bootstrap's boost depends on the SAMPLE edge. The calibration of MSB16 and MSB8, which would
-raise the Monte Carlo's DNL yield under MIM mismatch, is not built.
+built, with its reason, and `make check` prints it after `signoff run`.
+Every row of the specification is measured and met except the stretch rows,
+which gate nothing. Two of the project's own rows miss after three recorded
+attempts each:
+
+- memory_floating: after a full-scale residue the floating TOP loses
+  charge to the input pair's gate tunnelling current and, at 105 C, to the
+  top reset's subthreshold leakage, so the trip point moves 25.8 uV at
+  fast_hot, 27 C and 63.3 uV at 105 C against 25 uV. In a conversion this
+  is about 0.02 LSB, and the calibration's residues never reach it (design
+  note "Memory after full scale on a floating TOP").
+- tail_margin_high: at slow_cold and 0.45 V common mode the preamp tail
+  keeps 27 mV above its saturation voltage against 50 mV. The datasheet
+  therefore asks for an input common mode of 0.37 V or above (design note
+  "Preamp tail at a high input common mode").
+
+Two checks of our own are not met: the calibration engine adds 1960
+transistors against its budget of 1500 like for like (design notes
+"Calibration engine over its transistor budget" and "Calibration: the
+quarter read"), and `whole_tt` is not shown within 20 CPU minutes. The
+calibration of MSB16 and MSB8, which would raise the Monte Carlo's DNL
+yield under MIM mismatch, is not built.
 
 The records' own rows (`make records`, judged by `model/records.toml`) are
-listed in `signoff/pending` where they miss. The model's calibration error
-is within 0.3 code at the 99.7th percentile at every corner, but some Cp
-cases at 0.5 Cu or more, and 25 of 200 Monte Carlo dice, miss the DNL or
-missing-code rows. The Monte Carlo's DNL yield is 87.5% with each die's own
-calibration and the same with an exact one, against 95.5% for an ideal
-bridge with the same mismatch (records in `doc/records/`, tree fdc332e,
-before the comparator's equaliser).
+listed in `signoff/pending` where they miss. `make model_cal` and `make
+model_cp` ran on tree 7328196, with the comparator's equaliser: the
+model's calibration error is within 0.3 code at the 99.7th percentile at
+every corner (0.260 code worst, fast_hot), and four of the 15 Cp cases at
+0.5 Cu or more miss the DNL row, one of them with missing codes. The
+Monte Carlo (`make model_mc`, tree fdc332e, before the equaliser, not
+rerun) has a DNL yield of 87.5% with each die's own calibration and the
+same with an exact one, against 95.5% for an ideal bridge with the same
+mismatch.
 
 The bootstrap's logic edges overshoot VDD by up to 60 mV for under 0.6 ns,
-which stays within the kit's rating (design note "Bootstrap overstress"),
-and its boost depends on how fast SAMPLE rises (design note "Bootstrap
-boost and the SAMPLE edge"). Design failures met so far and their fixes are
-in `doc/notes/`, and the cases worked through the plan are in
-`doc/design_review.rst`.
+which stays within the kit's rating (design note "Bootstrap overstress").
+Its boost no longer depends on how fast SAMPLE rises, since XMSTART waits
+for the VG pull-down to let go (design note "Bootstrap boost and the SAMPLE
+edge"). Design failures met so far and their fixes are in `doc/notes/`,
+and the cases worked through the plan are in `doc/design_review.rst`.
