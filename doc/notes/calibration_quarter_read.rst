@@ -119,6 +119,6 @@ With the comparator's noise, ``make model_cal`` (tree fdc332e, 200 seeds a
 corner) put the 99.7th percentile of the error at 0.249, 0.241 and 0.283
 code at tt, slow_cold and fast_hot. fast_hot sat within 0.017 code of the
 0.3 code row. Rerun on tree 7328196, with the comparator's equaliser, it
-gave 0.249, 0.214 and 0.260 code; the 99.7th percentile of 200 seeds
-moves by a few hundredths of a code between runs, so the margin at fast_hot
-stays small.
+gave 0.249, 0.214 and 0.260 code. The seeds are fixed, and the 99.7th
+percentile of 200 of them moved by 0.023 code at fast_hot when the noise
+rose from 205.7 to 207.1 uV, so the margin there stays small.
