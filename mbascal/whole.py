@@ -175,6 +175,10 @@ def top_after_equaliser(times, columns, starts, threshold):
     if not starts:
         raise ValueError("no calibration frame to read")
     falls = waves.crossings(times, columns["eq"], threshold, rising=False)
+
+    def top(when):
+        return waves.at(times, columns["topp"], when) - waves.at(times, columns["topn"], when)
+
     worst = 0.0
     for start in starts:
         for cycle in CAL_STROBES[1:]:
@@ -182,10 +186,6 @@ def top_after_equaliser(times, columns, starts, threshold):
             released = [t for t in falls if start + cycle * CYCLE < t < read]
             if not released:
                 raise ValueError(f"no equaliser release before the strobe at {read + STROBE_LEAD}")
-
-            def top(when):
-                return waves.at(times, columns["topp"], when) - waves.at(times, columns["topn"], when)
-
             worst = max(worst, abs(top(read) - top(released[-1])))
     return worst
 
