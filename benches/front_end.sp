@@ -93,6 +93,7 @@ xbuf_dec dec outp vdd 0 sg13g2_buf_1
 xbuf_decn decn outn vdd 0 sg13g2_buf_1
 
 .control
+save v(topn) v(topp) v(sample) v(toprst) v(bmp4) v(bmn4) v(bmp3) v(bmn3) v(bmp2) v(bmn2) v(bmp1) v(bmn1) v(bmp0) v(bmn0) v(bsp) v(bsn)
 tran 2n 15.74u
 
 * HELD SAMPLES
