@@ -380,3 +380,10 @@ said so.
        ``signoff/pending``. In the clean-clone run of tree 4c22674
        ``whole`` read 722, 1696 and 80 uV of TOP movement after the
        release (tt, slow_cold, fast_hot).
+   * - R26
+     - ``stress_v`` does not read the bootstrap's delay line. DELAY2
+       undershoots VSS at each rise of SAMPLE, and at fast_hot XMHP2 and
+       XMD2P exceed the kit's 1.65 V rating.
+     - serious
+     - None yet.
+     - Not built; listed in ``signoff/pending``.

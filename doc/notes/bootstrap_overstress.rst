@@ -2,10 +2,12 @@ Bootstrap overstress
 ====================
 
 The bootstrap lifts its top plate and VG to about VDD above the input, and is
-built so that no device sees much more than VDD between two terminals. The
-sample_ron testbench measures this on the devices that touch a boosted node
-and on the tracking MSB16 sample switch, and prints the worst pair as
-``stress_v``. Our first rule held every pair within VDD.
+built so that no device on a boosted node sees much more than VDD between two
+terminals. The sample_ron testbench measures this on the devices that touch a
+boosted node and on the tracking MSB16 sample switch, and prints the worst
+pair as ``stress_v``. Our first rule held every pair within VDD. The delay
+line is not read: its DELAY2 undershoots VSS at each rise of SAMPLE, and at
+fast_hot XMHP2 and XMD2P then exceed the kit's 1.65 V rating.
 
 What was seen
 -------------
@@ -54,8 +56,8 @@ coupling when their inputs switch, by up to 48 mV at slow_cold, and the bottom
 plate and GATE_ON dip up to 30 mV below VSS while XMON charges VG through the
 boost capacitor against the on-resistance of XMBOT. The kit's own buffer that
 drives SAMPLE does the same, by 9 to 16 mV above VDD and 6 to 12 mV below VSS.
-Holding every logic node strictly within the rails would mean slowing every
-edge in the block, which buys nothing the devices need.
+Holding every node that ``stress_v`` reads strictly within the rails would
+mean slowing every edge in the block, which buys nothing those devices need.
 
 Limit from the kit
 ------------------

@@ -80,7 +80,7 @@ plus the step) read from the residues at the calibration strobes. The project's 
 | reference_settling, MSB16 step, read on TOP's differential | at most 12 ns | 9.75 ns | slow_cold | extracted array, schematic drivers and comparator, bench `dac_settle` |
 | vcm_settling | at most 12 ns | 11.44 ns | tt | extracted array, schematic drivers and comparator, bench `dac_settle` |
 | sample_resistance, MSB16 path | at most 1000 ohm | 285 ohm | slow_cold | schematic, bench `sample_ron` |
-| bootstrap_stress | at most 1.65 V | 1.43 V | fast_hot | schematic, bench `sample_ron` |
+| bootstrap_stress: largest voltage between two terminals of a bootstrap device on a boosted node or the MSB16 sample switch (the delay line is not read) | at most 1.65 V | 1.43 V | fast_hot | schematic, bench `sample_ron` |
 | sample_gate_oxide: gate to channel while on, gate to bulk while off | at most 1.65 V | 1.34 V | fast_hot | schematic, bench `sample_ron` |
 | sample_edge_boost: VG's boost, SAMPLE rising in 0.15 ns against 0.42 ns | at most 5 mV | 1.76 mV | slow_cold | schematic, bench `sample_ron` |
 | front_end_thd: held charge of a -1 dBFS 937.5 kHz sine, 32 frames | at most -66 dBc | -104.5 dBc | slow_cold | extracted array, schematic front end and comparator, bench `front_end` |
@@ -244,9 +244,11 @@ rerun) has a DNL yield of 87.5% with each die's own calibration and the
 same with an exact one, against 95.5% for an ideal bridge with the same
 mismatch.
 
-The bootstrap's logic edges overshoot VDD by up to 60 mV for under 0.6 ns,
-which stays within the kit's rating (design note "Bootstrap overstress").
-Its boost no longer depends on how fast SAMPLE rises, since XMSTART waits
-for the VG pull-down to let go (design note "Bootstrap boost and the SAMPLE
+At each rise of SAMPLE the falls of EARLY and PULL couple the delay line's
+DELAY2 below VSS. At fast_hot XMHP2 and XMD2P then exceed the kit's 1.65 V
+rating for a fraction of a nanosecond. bootstrap_stress does not read DELAY1
+or DELAY2 (design note "Bootstrap overstress"). The bootstrap's boost no
+longer depends on how fast SAMPLE rises, since XMSTART waits for the VG
+pull-down to let go (design note "Bootstrap boost and the SAMPLE
 edge"). Design failures met so far and their fixes are in `doc/notes/`,
 and the cases worked through the plan are in `doc/design_review.rst`.
